@@ -1,0 +1,34 @@
+.subckt coquad_int2 YAP YBP YCP YAN YBN YCN XP XN XSP XSN ZP ZN CMO CMC VG VCM VDD VSS IBF IBC
+
+xf YAP YBP YCP YAN YBN YCN XP XN XSP XSN ZP ZN CMC VDD VSS IBF coquad_fdccii
+xcm ZP ZN VCM CMO VDD VSS IBC coquad_cmfb
+
+* R2, halves mirrored about mid so both ends see the same junctions
+xrp XP VG mid VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=3.26 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 9 % above R1, takes back the Q raised by follower lag
+xrn XN VG mid VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=3.26 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* 8 units of 1.25 pF per side, bottom plate on VSS
+xcp0 ZP VSS sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
+xcp1 ZP VSS sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
+xcp2 ZP VSS sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
+xcp3 ZP VSS sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
+xcp4 ZP VSS sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
+xcp5 ZP VSS sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
+xcp6 ZP VSS sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
+xcp7 ZP VSS sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
+xcn0 ZN VSS sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
+xcn1 ZN VSS sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
+xcn2 ZN VSS sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
+xcn3 ZN VSS sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
+xcn4 ZN VSS sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
+xcn5 ZN VSS sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
+xcn6 ZN VSS sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
+xcn7 ZN VSS sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
+
+* estimated wire load
+cwxp XP VSS 10f
+cwxn XN VSS 10f
+cwzp ZP VSS 20f
+cwzn ZN VSS 20f
+
+.ends coquad_int2

@@ -1,0 +1,150 @@
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .errors import MeasureError
+from .loop import loop_gain, phase_margin
+from .response import fit_biquad
+from .spectrum import thd, tone
+from .trim import fit_file, nearer, read_codes
+from .wrdata import read_wrdata
+
+
+def show(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def run_ac(args):
+    table = read_wrdata(args.file)
+    reference = table[args.ref] if args.ref else 1
+    lp = table[args.lp] / reference
+    bp = table[args.bp] / reference
+    hp = table[args.hp] / reference if args.hp else None
+    for name, response in ((args.lp, lp), (args.bp, bp)):
+        if response.dtype.kind != "c":
+            raise MeasureError(f"{args.file}: {name} is real, an AC record is needed")
+    fit = fit_biquad(table.scale, lp, bp, hp)
+    show(f"{args.prefix}f0_mhz", fit.f0 / 1e6)
+    show(f"{args.prefix}q", fit.q)
+    show(f"{args.prefix}lp_gain", fit.lp_gain)
+    show(f"{args.prefix}bp_gain", fit.bp_gain)
+    if hp is not None:
+        show(f"{args.prefix}hp_gain", fit.hp_gain)
+
+
+def run_thd(args):
+    table = read_wrdata(args.file)
+    v = table[args.pos]
+    if args.neg:
+        v = v - table[args.neg]
+    if v.dtype.kind == "c":
+        raise MeasureError(f"{args.file}: {args.pos} is complex, a transient record is needed")
+    thd_db, _ = thd(table.scale, v, args.freq, args.periods)
+    show(args.name, thd_db)
+
+
+def run_tone(args):
+    table = read_wrdata(args.file)
+    signals = [table[name] for name in (args.out, args.ref)]
+    for name, signal in zip((args.out, args.ref), signals):
+        if signal.dtype.kind == "c":
+            raise MeasureError(f"{args.file}: {name} is complex, a transient record is needed")
+    out, ref = (tone(table.scale, signal, args.freq, args.start, args.stop) for signal in signals)
+    if abs(ref) < 1e-9:
+        raise MeasureError(f"{args.file}: no {args.freq:.4g} Hz tone in {args.ref}")
+    ratio = out / ref
+    show(args.name, 20 * np.log10(max(abs(ratio), 1e-30)))
+    if args.phase:
+        show(args.phase, np.degrees(np.angle(ratio)))
+
+
+def run_loop(args):
+    margins = []
+    for file in args.files:
+        table = read_wrdata(file)
+        loop = loop_gain(table["vd1"], table["vs1"], table["vd2"], table["vs2"], table["iv2"])
+        margins.append((Path(file).stem, phase_margin(table.scale, loop)))
+    show(args.name, min(margin.pm for _, margin in margins))
+    for stem, margin in margins:
+        show(f"{args.name}_{stem}_ugf_mhz", margin.ugf / 1e6)
+        show(f"{args.name}_{stem}_pm_deg", margin.pm)
+
+
+def run_trim(args):
+    folder = Path(args.folder)
+    codes = read_codes(folder / "trim_codes.txt")
+    candidates = [fit_file(folder / f"trim_{side}.txt", code) for side, code in zip(("low", "high"), codes)]
+    best = nearer(candidates, args.target)
+    side = ("low", "high")[candidates.index(best)]
+    show("code", best.code)
+    show("f0_mhz", best.f0 / 1e6)
+    show("q", best.q)
+    show("trim_error_pct", 100 * (best.f0 / args.target - 1))
+    show("lp_gain", best.lp_gain)
+    show("bp_gain", best.bp_gain)
+    show("hp_gain", best.hp_gain)
+    for shift in ("cm_low", "cm_high"):
+        path = folder / f"trim_{side}_{shift}.txt"
+        if args.common_mode:
+            moved = fit_file(path, best.code)
+            show(f"{shift}_f0_mhz", moved.f0 / 1e6)
+            show(f"{shift}_q", moved.q)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="coquad_measure", description="COQUAD bench measurements on ngspice wrdata files")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    ac = commands.add_parser("ac", help="f0, Q and gains of the biquad responses")
+    ac.add_argument("file")
+    ac.add_argument("--lp", required=True, help="low-pass vector")
+    ac.add_argument("--bp", required=True, help="band-pass vector")
+    ac.add_argument("--hp", help="high-pass vector")
+    ac.add_argument("--ref", help="vector every response is divided by")
+    ac.add_argument("--prefix", default="", help="prefix of the printed names")
+    ac.set_defaults(run=run_ac)
+
+    distortion = commands.add_parser("thd", help="THD by a coherent FFT of the last periods")
+    distortion.add_argument("file")
+    distortion.add_argument("--freq", type=float, required=True, help="fundamental (Hz)")
+    distortion.add_argument("--pos", required=True, help="output vector")
+    distortion.add_argument("--neg", help="negative output vector of a differential pair")
+    distortion.add_argument("--periods", type=int, default=2)
+    distortion.add_argument("--name", default="thd_db")
+    distortion.set_defaults(run=run_thd)
+
+    gain = commands.add_parser("tone", help="gain and phase of one tone from a reference to an output")
+    gain.add_argument("file")
+    gain.add_argument("--freq", type=float, required=True, help="tone (Hz)")
+    gain.add_argument("--out", required=True, help="output vector")
+    gain.add_argument("--ref", required=True, help="reference vector")
+    gain.add_argument("--start", type=float, required=True, help="window start (s)")
+    gain.add_argument("--stop", type=float, required=True, help="window end (s), a whole number of periods later")
+    gain.add_argument("--name", required=True, help="name of the gain in dB")
+    gain.add_argument("--phase", help="name of the phase in degrees")
+    gain.set_defaults(run=run_tone)
+
+    loop = commands.add_parser("loop", help="phase margin by Tian's double injection")
+    loop.add_argument("files", nargs="+")
+    loop.add_argument("--name", required=True, help="name of the worst phase margin")
+    loop.set_defaults(run=run_loop)
+
+    trim = commands.add_parser("trim", help="the nearer of the two codes either side of the target, by fit")
+    trim.add_argument("folder", help="run folder with trim_codes.txt, trim_low.txt and trim_high.txt")
+    trim.add_argument("--target", type=float, default=1e6, help="f0 target (Hz)")
+    trim.add_argument("--common-mode", action="store_true", help="also fit the runs with the input common mode moved")
+    trim.set_defaults(run=run_trim)
+
+    args = parser.parse_args(argv)
+    try:
+        args.run(args)
+    except MeasureError as error:
+        print(f"coquad_measure: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
