@@ -29,6 +29,18 @@ def run_cli(*args):
     return result, figures
 
 
+def temporary_folder(test):
+    folder = tempfile.TemporaryDirectory()
+    test.addCleanup(folder.cleanup)
+    return Path(folder.name)
+
+
+def temporary_file(test, name, text):
+    path = temporary_folder(test) / name
+    path.write_text(text)
+    return path
+
+
 def biquad(f, f0, q, parasitic=None):
     s = 2j * np.pi * f
     w0 = 2 * np.pi * f0
@@ -247,11 +259,7 @@ class Reader(unittest.TestCase):
     row = " 1.00000000e+05  9.90118088e-01 -9.89154172e-02  1.0e+00\n"
 
     def write(self, text):
-        folder = tempfile.TemporaryDirectory()
-        self.addCleanup(folder.cleanup)
-        path = Path(folder.name) / "case.txt"
-        path.write_text(text)
-        return path
+        return temporary_file(self, "case.txt", text)
 
     def test_ac_file(self):
         table = read_wrdata(CASES / "ac_biquad.txt")

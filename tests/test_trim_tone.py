@@ -1,4 +1,3 @@
-import tempfile
 import unittest
 from pathlib import Path
 
@@ -8,7 +7,7 @@ from coquad_measure import MeasureError
 from coquad_measure.spectrum import tone
 from coquad_measure.trim import Candidate, fit_file, nearer, read_codes
 
-from test_measure import biquad, record, run_cli
+from test_measure import biquad, record, run_cli, temporary_file, temporary_folder
 
 
 def write_ac(path, f, f0, q, hp=True):
@@ -46,11 +45,7 @@ class Nearer(unittest.TestCase):
 
 class Codes(unittest.TestCase):
     def write(self, text):
-        folder = tempfile.TemporaryDirectory()
-        self.addCleanup(folder.cleanup)
-        path = Path(folder.name) / "trim_codes.txt"
-        path.write_text(text)
-        return path
+        return temporary_file(self, "trim_codes.txt", text)
 
     def test_read(self):
         self.assertEqual(read_codes(self.write("26 27\n")), [26, 27])
@@ -67,9 +62,7 @@ class TrimCommand(unittest.TestCase):
     f = np.logspace(4, np.log10(2e7), 133)
 
     def folder(self, f0_low, f0_high, codes="30 31"):
-        folder = tempfile.TemporaryDirectory()
-        self.addCleanup(folder.cleanup)
-        path = Path(folder.name)
+        path = temporary_folder(self)
         (path / "trim_codes.txt").write_text(codes + "\n")
         write_ac(path / "trim_low.txt", self.f, f0_low, 0.7)
         write_ac(path / "trim_high.txt", self.f, f0_high, 0.72)

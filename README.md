@@ -87,7 +87,7 @@ Every block was simulated from its schematic with estimated wire loads; nothing 
 | trim logic bench, slack, routing | 0 | not built | pending |
 
 Every open item is listed in `signoff/pending` with its reason, and `.ci/run` prints that list. The
-whole run took about 4 minutes of wall time on 8 cores.
+whole `.ci/run` took 204 s of wall time on 8 cores.
 
 ## Use
 
