@@ -85,10 +85,9 @@ def run_trim(args):
     show("lp_gain", best.lp_gain)
     show("bp_gain", best.bp_gain)
     show("hp_gain", best.hp_gain)
-    for shift in ("cm_low", "cm_high"):
-        path = folder / f"trim_{side}_{shift}.txt"
-        if args.common_mode:
-            moved = fit_file(path, best.code)
+    if args.common_mode:
+        for shift in ("cm_low", "cm_high"):
+            moved = fit_file(folder / f"trim_{side}_{shift}.txt", best.code)
             show(f"{shift}_f0_mhz", moved.f0 / 1e6)
             show(f"{shift}_q", moved.q)
 

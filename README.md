@@ -86,7 +86,9 @@ Every block was simulated from its schematic with estimated wire loads; nothing 
 | model f0 against transistors | 2 % | not built | pending |
 | trim logic bench, slack, routing | 0 | not built | pending |
 
-Every open item is listed in `signoff/pending` with its reason, and `.ci/run` prints that list. The
+The run ends in `SIGNOFF OPEN`: every row that fails is on the pending list, so the design is not
+signed off. Every open item is listed in `signoff/pending` with its reason, and `.ci/run` prints that
+list. The
 whole `.ci/run` took 204 s of wall time on 8 cores.
 
 ## Use
