@@ -98,7 +98,8 @@ Second review
      - Covered by
    * - 1
      - Input common mode moved 10 mV after trim shifts f0 by 1/sqrt of the change in R1. At ff_cold
-       this was confirmed by simulation: +3.8 % and -4.3 %, against a 3 % limit.
+       this was confirmed by simulation: from 1.010 MHz to 1.051 MHz (+4.0 %) and 0.967 MHz
+       (-4.3 %), against a 3 % limit.
      - major
      - Still open. The rows are in the configuration and on the pending list.
      - f0_cm_low, f0_cm_high, q_cm_low, q_cm_high at every corner
