@@ -22,6 +22,7 @@ Fix
 ---
 A folded-cascode differential-difference amplifier drives an NMOS source follower onto X, and the
 follower drain current is sensed by a PMOS diode and copied to Z. X is then about 8 kohm in both
-modes, the only low pole is at the amplifier output (0.1 pF), and the copy devices run at a low
-gm/Id. The per-side loop has 60 to 65 degrees at all four corners in the int1 bench and 2.0 to
-2.6 degrees of lag at 1 MHz.
+modes, the only low pole is at the amplifier output, and the copy devices run at a low gm/Id. With
+0.1 pF there, the per-side loop had 60 to 65 degrees at all four corners in the int1 bench and 2.0 to
+2.6 degrees of lag at 1 MHz. The capacitor was later raised to 0.2 pF for the load of the high-pass
+buffer (see the note on that buffer).
