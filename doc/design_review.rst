@@ -101,7 +101,8 @@ Second review
        this was confirmed by simulation: from 1.010 MHz to 1.051 MHz (+4.0 %) and 0.967 MHz
        (-4.3 %), against a 3 % limit.
      - major
-     - Still open. The rows are in the configuration and on the pending list.
+     - Still open. The four rows are in the configuration; the two f0 rows miss at ff_cold and are
+       on the pending list, the two Q rows are met.
      - f0_cm_low, f0_cm_high, q_cm_low, q_cm_high at every corner
    * - 2
      - The last two codes of a six-step search do not always bracket the target, so keeping the

@@ -88,8 +88,7 @@ Every block was simulated from its schematic with estimated wire loads; nothing 
 
 The run ends in `SIGNOFF OPEN`: every row that fails is on the pending list, so the design is not
 signed off. Every open item is listed in `signoff/pending` with its reason, and `.ci/run` prints that
-list. The
-whole `.ci/run` took 204 s and 225 s of wall time in two runs on 8 cores.
+list. The whole `.ci/run` took 204 s and 225 s of wall time in two runs on 8 cores.
 
 ## Use
 
