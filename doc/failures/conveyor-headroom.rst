@@ -17,4 +17,4 @@ Fix
 ---
 Current sources and the bias diode are pfet_01v8_lvt at W/L 1. The amplifier was then rebuilt as a
 folded cascode (see the note on the X follower), which puts the pair drains near 0.3 V and leaves
-the input devices about 0.75 V.
+the input devices about 0.8 V (tail near 1.09 V at typical).
