@@ -2,13 +2,13 @@ COQUAD stability: loop gain of every feedback loop by Tian's double injection, c
 .include ../cells/coquad.spice
 
 * the wiring of coquad with each loop opened at its pin pair by a probe (S side s_NAME)
-xi1 inp z1p z2n inn z1n z2p x1p x1n s_x1p s_x1n z1p z1n cm1 s_cm1 vg vcm vdd 0 if1 ic1 coquad_int1
-xi2 z1p vcm vcm z1n vcm vcm x2p x2n s_x2p s_x2n z2p z2n cm2 s_cm2 vg vcm vdd 0 if2 ic2 coquad_int2
+xi1 inp z1p z2n inn z1n z2p x1p x1n s_x1p s_x1n z1p z1n xcm1 s_xcm1 cm1 s_cm1 vg vcm vdd 0 if1 ic1 ix1 coquad_int1
+xi2 z1p vcm vcm z1n vcm vcm x2p x2n s_x2p s_x2n z2p z2n xcm2 s_xcm2 cm2 s_cm2 vg vcm vdd 0 if2 ic2 ix2 coquad_int2
 xhp x1p x1n hpp hpn s_hpp s_hpn vdd 0 ihp coquad_obuf
 xbp z1p z1n bpp bpn s_bpp s_bpn vdd 0 ibp coquad_obuf
 xlp z2p z2n lpp lpn s_lpp s_lpn vdd 0 ilp coquad_obuf
 xdac vref code0 code1 code2 code3 code4 code5 vg vcm vdd 0 coquad_dac
-xbias ibias if1 if2 ic1 ic2 ihp ibp ilp vdd 0 coquad_bias
+xbias ibias if1 if2 ic1 ic2 ix1 ix2 ihp ibp ilp vdd 0 coquad_bias
 cwz1p z1p 0 30f
 cwz1n z1n 0 30f
 cwz2p z2p 0 30f
@@ -29,8 +29,12 @@ vt_x2n s_x2n x2n dc 0 ac 0
 it_x2n 0 x2n dc 0 ac 0
 vt_cm1 s_cm1 cm1 dc 0 ac 0
 it_cm1 0 cm1 dc 0 ac 0
+vt_xcm1 s_xcm1 xcm1 dc 0 ac 0
+it_xcm1 0 xcm1 dc 0 ac 0
 vt_cm2 s_cm2 cm2 dc 0 ac 0
 it_cm2 0 cm2 dc 0 ac 0
+vt_xcm2 s_xcm2 xcm2 dc 0 ac 0
+it_xcm2 0 xcm2 dc 0 ac 0
 vt_hpp s_hpp hpp dc 0 ac 0
 it_hpp 0 hpp dc 0 ac 0
 vt_hpn s_hpn hpn dc 0 ac 0
@@ -70,7 +74,34 @@ cllpn lpn 0 2p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-foreach name x1p x1n x2p x2n cm1 cm2 hpp hpn bpp bpn lpp lpn
+
+* x loops span both sides of one amplifier, so both pins are opened and driven in antiphase
+foreach name x1 x2
+  alter vt_{$name}p acmag = 1
+  alter vt_{$name}n acmag = -1
+  ac dec 20 10k 2g
+  set first = $curplot
+  alter vt_{$name}p acmag = 0
+  alter vt_{$name}n acmag = 0
+  alter it_{$name}p acmag = 1
+  alter it_{$name}n acmag = -1
+  ac dec 20 10k 2g
+  alter it_{$name}p acmag = 0
+  alter it_{$name}n acmag = 0
+  let vd1p = {$first}.v({$name}p)
+  let vd1n = {$first}.v({$name}n)
+  let vs1p = {$first}.v(s_{$name}p)
+  let vs1n = {$first}.v(s_{$name}n)
+  let vd2p = v({$name}p)
+  let vd2n = v({$name}n)
+  let vs2p = v(s_{$name}p)
+  let vs2n = v(s_{$name}n)
+  let iv2p = i(vt_{$name}p)
+  let iv2n = i(vt_{$name}n)
+  wrdata loop_$name vd1p vd1n vs1p vs1n vd2p vd2n vs2p vs2n iv2p iv2n
+end
+
+foreach name xcm1 xcm2 cm1 cm2 hpp hpn bpp bpn lpp lpn
   alter vt_$name acmag = 1
   ac dec 20 10k 2g
   set first = $curplot

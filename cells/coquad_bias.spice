@@ -1,4 +1,4 @@
-.subckt coquad_bias IBIAS IF1 IF2 IC1 IC2 IHP IBP ILP VDD VSS
+.subckt coquad_bias IBIAS IF1 IF2 IC1 IC2 IX1 IX2 IHP IBP ILP VDD VSS
 
 * VDD is not connected. Every device sits on VSS, and the bench current is the
 * only reference.
@@ -19,6 +19,10 @@ xcasc1 IC1 IBIAS zc1 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58
 xmirc1 zc1 ngate VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror unit
 xcasc2 IC2 IBIAS zc2 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode unit
 xmirc2 zc2 ngate VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror unit
+xcasx1 IX1 IBIAS zx1 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode unit
+xmirx1 zx1 ngate VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror unit
+xcasx2 IX2 IBIAS zx2 VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode unit
+xmirx2 zx2 ngate VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror unit
 xcashp IHP IBIAS zhp VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode unit
 xmirhp zhp ngate VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror unit
 xcasbp IBP IBIAS zbp VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode unit

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import math
 from pathlib import Path
 
 BITS = 6
@@ -37,12 +36,13 @@ def parse_args():
                         help="lower edge of the fine segment, V")
     parser.add_argument("--fine-high", type=float, default=1.491,
                         help="upper edge of the fine segment, V")
-    parser.add_argument("--fine-step", type=float, default=6.5e-3,
-                        help="largest fine step allowed at any corner, V")
-    parser.add_argument("--corner-margin", type=float, default=0.01,
-                        help="fraction kept off the fine step for head drift")
-    parser.add_argument("--coarse-below", type=int, default=10,
+    parser.add_argument("--fine-pivot", type=float, default=1.07,
+                        help="gate voltage where the triode conductance would vanish, V; fine taps "
+                             "are spaced in proportion to their height above it")
+    parser.add_argument("--coarse-below", type=int, default=6,
                         help="coarse steps from the code 0 tap up to the fine segment")
+    parser.add_argument("--coarse-above", type=int, default=4,
+                        help="coarse steps from the fine segment up to VREF")
     parser.add_argument("--width", type=float, default=2.85,
                         help="res_high_po width for the whole string, um")
     parser.add_argument("--piece-max", type=float, default=100.0,
@@ -62,17 +62,23 @@ def spread(low, high, steps):
     return [low + (high - low) * i / steps for i in range(steps + 1)]
 
 
+def geometric(low, high, pivot, steps):
+    ratio = (high - pivot) / (low - pivot)
+    return [pivot + (low - pivot) * ratio ** (i / steps) for i in range(steps + 1)]
+
+
 def tap_voltages(args):
-    span = args.fine_high - args.fine_low
-    fine_steps = math.ceil(span / (args.fine_step * (1 - args.corner_margin)) - 1e-9)
-    coarse_above = CODES - 1 - args.coarse_below - fine_steps
-    if args.coarse_below < 1 or coarse_above < 1:
-        raise SystemExit(f"segment edges leave {args.coarse_below} coarse steps below "
-                         f"and {coarse_above} above the fine segment")
+    coarse_above = args.coarse_above
+    fine_steps = CODES - 1 - args.coarse_below - coarse_above
+    if args.coarse_below < 1 or coarse_above < 1 or fine_steps < 1:
+        raise SystemExit(f"{args.coarse_below} coarse steps below and {coarse_above} above "
+                         "leave no fine segment")
     if not args.vcm < args.tap_low < args.fine_low < args.fine_high < args.vref:
         raise SystemExit("need vcm < tap-low < fine-low < fine-high < vref")
+    if not args.fine_pivot < args.fine_low:
+        raise SystemExit("need fine-pivot < fine-low")
     taps = spread(args.tap_low, args.fine_low, args.coarse_below)
-    taps += spread(args.fine_low, args.fine_high, fine_steps)[1:]
+    taps += geometric(args.fine_low, args.fine_high, args.fine_pivot, fine_steps)[1:]
     taps += spread(args.fine_high, args.vref, coarse_above)[1:]
     first = args.coarse_below
     return taps, first, first + fine_steps
@@ -167,11 +173,12 @@ def netlist(args):
         if code == 1:
             lines.append(f"* coarse steps of {fmt(steps[0] * 1e3)} mV up to the fine segment")
         elif code == fine_first + 1:
-            lines.append(f"* fine segment, codes {fine_first} to {fine_last}, "
-                         f"{fmt(fine_step * 1e3)} mV steps")
-            lines.append(f"* steps sit at least {fmt(args.corner_margin * 100)} % under "
-                         f"{fmt(args.fine_step * 1e3)} mV because the heads drift")
-            lines.append("* against the body across corners")
+            relative = (taps[fine_first + 1] - taps[fine_first]) / (taps[fine_first] - args.fine_pivot)
+            lines.append(f"* fine segment, codes {fine_first} to {fine_last}, steps from "
+                         f"{fmt(fine_step * 1e3)} to {fmt(steps[fine_last - 1] * 1e3)} mV")
+            lines.append(f"* each step is {fmt(relative * 100)} % of the tap's height above "
+                         f"{fmt(args.fine_pivot)} V, which holds one step near the same share")
+            lines.append("* of f0 at every corner: the triode overdrive is smallest at ff, -40 C")
         elif code == fine_last + 1:
             lines.append(f"* coarse steps of {fmt(steps[-1] * 1e3)} mV up to VREF")
         string_element(lines, f"step{code}", tap_node(code - 1), tap_node(code),

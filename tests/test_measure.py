@@ -118,6 +118,41 @@ class BiquadFit(unittest.TestCase):
                     self.assertAlmostEqual(fit.f0 / f0, 1, delta=0.005)
                     self.assertAlmostEqual(fit.q / q, 1, delta=0.01)
 
+    def test_pole_near_band(self):
+        # fitted as a plain biquad, these read f0 up to 2.4 % low and Q up to 4 % high
+        for f0 in (1.0e6, 0.83e6):
+            for q in (0.707, 0.64):
+                for ratio in (10, 20, 30):
+                    for with_hp in (False, True):
+                        with self.subTest(f0=f0, q=q, ratio=ratio, with_hp=with_hp):
+                            lp, bp, hp = biquad(self.f, f0, q, parasitic=ratio * f0)
+                            fit = fit_biquad(self.f, 0.9 * lp, -1.1 * bp, 1.2 * hp if with_hp else None)
+                            self.assertAlmostEqual(fit.f0 / f0, 1, delta=1e-4)
+                            self.assertAlmostEqual(fit.q / q, 1, delta=1e-4)
+                            self.assertAlmostEqual(fit.pole / (ratio * f0), 1, delta=1e-3)
+                            self.assertAlmostEqual(fit.lp_gain, 0.9, delta=1e-4)
+                            self.assertAlmostEqual(fit.bp_gain, -1.1, delta=1e-4)
+                            if with_hp:
+                                self.assertAlmostEqual(fit.hp_gain, 1.2, delta=1e-4)
+
+    def test_two_poles(self):
+        for f0, q in ((1.0e6, 0.707), (0.83e6, 0.64)):
+            with self.subTest(f0=f0, q=q):
+                lp, bp, hp = biquad(self.f, f0, q, parasitic=15 * f0)
+                second = 1 / (1 + 1j * self.f / (20 * f0))
+                fit = fit_biquad(self.f, lp * second, bp * second, hp * second)
+                self.assertAlmostEqual(fit.f0 / f0, 1, delta=2e-4)
+                self.assertAlmostEqual(fit.q / q, 1, delta=2e-4)
+
+    def test_no_pole(self):
+        lp, bp, hp = biquad(self.f, 1e6, 0.707)
+        self.assertGreater(fit_biquad(self.f, lp, bp, hp).pole, 1e9)
+
+    def test_pole_inside_band(self):
+        lp, bp, hp = biquad(self.f, 1e6, 0.707, parasitic=2e6)
+        with self.assertRaisesRegex(MeasureError, "pole or zero"):
+            fit_biquad(self.f, lp, bp, hp)
+
     def test_double_q_is_seen(self):
         lp, bp, _ = biquad(self.f, 1e6, 1.414, parasitic=50e6)
         fit = fit_biquad(self.f, lp, bp)

@@ -2,7 +2,7 @@ from .errors import MeasureError
 from .wrdata import Table, read_wrdata
 from .response import Biquad, fit_biquad
 from .spectrum import thd
-from .loop import Margin, loop_gain, phase_margin
+from .loop import Margin, differential_loop_gain, loop_gain, phase_margin
 
 __all__ = [
     "MeasureError",
@@ -12,6 +12,7 @@ __all__ = [
     "fit_biquad",
     "thd",
     "Margin",
+    "differential_loop_gain",
     "loop_gain",
     "phase_margin",
 ]

@@ -5,11 +5,13 @@ from pathlib import Path
 import numpy as np
 
 from .errors import MeasureError
-from .loop import loop_gain, phase_margin
+from .loop import differential_loop_gain, loop_gain, phase_margin
 from .response import fit_biquad
 from .spectrum import thd, tone
-from .trim import fit_file, nearer, read_codes
+from .trim import SIDES, fit_file, keep, read_codes
 from .wrdata import read_wrdata
+
+LOOP_VECTORS = ("vd1", "vs1", "vd2", "vs2", "iv2")
 
 
 def show(name, value):
@@ -34,14 +36,37 @@ def run_ac(args):
         show(f"{args.prefix}hp_gain", fit.hp_gain)
 
 
-def run_thd(args):
-    table = read_wrdata(args.file)
+def output(table, args):
     v = table[args.pos]
     if args.neg:
         v = v - table[args.neg]
     if v.dtype.kind == "c":
-        raise MeasureError(f"{args.file}: {args.pos} is complex, a transient record is needed")
-    thd_db, _ = thd(table.scale, v, args.freq, args.periods)
+        raise MeasureError(f"{table.path}: {args.pos} is complex, a transient record is needed")
+    return v
+
+
+def run_thd(args):
+    table = read_wrdata(args.file)
+    thd_db, _ = thd(table.scale, output(table, args), args.freq, args.periods)
+    show(args.name, thd_db)
+
+
+def run_trim_thd(args):
+    folder = Path(args.folder)
+    side, kept = keep(folder, args.target)
+
+    # both records must exist and carry their own code, whichever is kept
+    records = {}
+    for name, code in zip(SIDES, read_codes(folder / "trim_codes.txt")):
+        table = read_wrdata(folder / f"thd_{name}.txt")
+        recorded = table["code"]
+        if np.any(np.abs(recorded - code) > 1e-6):
+            raise MeasureError(f"{table.path}: recorded at code {recorded[0]:g}, trim_codes.txt gives {code}")
+        records[name] = table
+
+    table = records[side]
+    thd_db, _ = thd(table.scale, output(table, args), args.freq, args.periods)
+    show("code", kept.code)
     show(args.name, thd_db)
 
 
@@ -64,7 +89,11 @@ def run_loop(args):
     margins = []
     for file in args.files:
         table = read_wrdata(file)
-        loop = loop_gain(table["vd1"], table["vs1"], table["vd2"], table["vs2"], table["iv2"])
+        if args.differential:
+            pairs = [(table[f"{name}p"], table[f"{name}n"]) for name in LOOP_VECTORS]
+            loop = differential_loop_gain(*pairs)
+        else:
+            loop = loop_gain(*(table[name] for name in LOOP_VECTORS))
         margins.append((Path(file).stem, phase_margin(table.scale, loop)))
     show(args.name, min(margin.pm for _, margin in margins))
     for stem, margin in margins:
@@ -74,10 +103,7 @@ def run_loop(args):
 
 def run_trim(args):
     folder = Path(args.folder)
-    codes = read_codes(folder / "trim_codes.txt")
-    candidates = [fit_file(folder / f"trim_{side}.txt", code) for side, code in zip(("low", "high"), codes)]
-    best = nearer(candidates, args.target)
-    side = ("low", "high")[candidates.index(best)]
+    side, best = keep(folder, args.target)
     show("code", best.code)
     show("f0_mhz", best.f0 / 1e6)
     show("q", best.q)
@@ -90,6 +116,14 @@ def run_trim(args):
             moved = fit_file(folder / f"trim_{side}_{shift}.txt", best.code)
             show(f"{shift}_f0_mhz", moved.f0 / 1e6)
             show(f"{shift}_q", moved.q)
+
+
+def add_distortion_options(command):
+    command.add_argument("--freq", type=float, required=True, help="fundamental (Hz)")
+    command.add_argument("--pos", required=True, help="output vector")
+    command.add_argument("--neg", help="negative output vector of a differential pair")
+    command.add_argument("--periods", type=int, default=2)
+    command.add_argument("--name", default="thd_db")
 
 
 def main(argv=None):
@@ -107,11 +141,7 @@ def main(argv=None):
 
     distortion = commands.add_parser("thd", help="THD by a coherent FFT of the last periods")
     distortion.add_argument("file")
-    distortion.add_argument("--freq", type=float, required=True, help="fundamental (Hz)")
-    distortion.add_argument("--pos", required=True, help="output vector")
-    distortion.add_argument("--neg", help="negative output vector of a differential pair")
-    distortion.add_argument("--periods", type=int, default=2)
-    distortion.add_argument("--name", default="thd_db")
+    add_distortion_options(distortion)
     distortion.set_defaults(run=run_thd)
 
     gain = commands.add_parser("tone", help="gain and phase of one tone from a reference to an output")
@@ -128,6 +158,11 @@ def main(argv=None):
     loop = commands.add_parser("loop", help="phase margin by Tian's double injection")
     loop.add_argument("files", nargs="+")
     loop.add_argument("--name", required=True, help="name of the worst phase margin")
+    loop.add_argument(
+        "--differential",
+        action="store_true",
+        help="each file holds a pin pair driven antisymmetrically, vd1p vd1n ... iv2p iv2n",
+    )
     loop.set_defaults(run=run_loop)
 
     trim = commands.add_parser("trim", help="the nearer of the two codes either side of the target, by fit")
@@ -135,6 +170,12 @@ def main(argv=None):
     trim.add_argument("--target", type=float, default=1e6, help="f0 target (Hz)")
     trim.add_argument("--common-mode", action="store_true", help="also fit the runs with the input common mode moved")
     trim.set_defaults(run=run_trim)
+
+    trimmed = commands.add_parser("trim-thd", help="THD at the code that the trim keeps")
+    trimmed.add_argument("folder", help="run folder of the trim files and thd_low.txt, thd_high.txt")
+    trimmed.add_argument("--target", type=float, default=1e6, help="f0 target (Hz)")
+    add_distortion_options(trimmed)
+    trimmed.set_defaults(run=run_trim_thd)
 
     args = parser.parse_args(argv)
     try:

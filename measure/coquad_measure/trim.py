@@ -5,6 +5,8 @@ from .errors import MeasureError
 from .response import fit_biquad
 from .wrdata import read_wrdata
 
+SIDES = ("low", "high")
+
 
 class Candidate(NamedTuple):
     code: int
@@ -43,3 +45,13 @@ def fit_file(path, code):
     hp = table["hp"] / reference if "hp" in table else None
     fit = fit_biquad(table.scale, table["lp"] / reference, table["bp"] / reference, hp)
     return Candidate(code, fit.f0, fit.q, fit.lp_gain, fit.bp_gain, fit.hp_gain)
+
+
+def keep(folder, target):
+    """The side ("low" or "high") and the candidate that the trim keeps, from
+    trim_codes.txt, trim_low.txt and trim_high.txt in the run folder."""
+    folder = Path(folder)
+    codes = read_codes(folder / "trim_codes.txt")
+    candidates = [fit_file(folder / f"trim_{side}.txt", code) for side, code in zip(SIDES, codes)]
+    best = nearer(candidates, target)
+    return SIDES[candidates.index(best)], best

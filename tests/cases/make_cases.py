@@ -1,5 +1,6 @@
 """Writes the synthetic wrdata files beside this script (ac_biquad.txt,
-tran_tone.txt, loop_pm60.txt, loop_pm75.txt, garbled.txt) from the formulas
+tran_tone.txt, loop_pm60.txt, loop_pm75.txt, loop_pair_pm50.txt,
+loop_pair_pm65.txt, loop_pair_in_phase.txt, garbled.txt) from the formulas
 below. Run it again with python3 after changing a formula."""
 
 from pathlib import Path
@@ -60,28 +61,50 @@ def tran_tone():
     write_wrdata(HERE / "tran_tone.txt", "time", t, {"v(outp)": common + tone / 2, "v(outn)": common - tone / 2})
 
 
-def loop_two_pole(path, ugf, pm, f1=1e3):
-    # T = T0 / ((1 + s/w1)(1 + s/w2)) with |T| = 1 and 180 + phase(T) = pm at ugf,
-    # realised as gm / (Yo + Yi) of a unilateral driver and sense node
+def two_pole(f, ugf, pm, f1=1e3):
+    # T = T0 / ((1 + s/w1)(1 + s/w2)) with |T| = 1 and 180 + phase(T) = pm at ugf
     f2 = ugf / np.tan(np.radians(180 - pm) - np.arctan(ugf / f1))
     t0 = np.hypot(1, ugf / f1) * np.hypot(1, ugf / f2)
-    f = np.logspace(0, 9, 181)
-    loop = t0 / ((1 + 1j * f / f1) * (1 + 1j * f / f2))
-    yo = 2e-5 + 2j * np.pi * f * 1e-13
-    yi = 8e-5 + 2j * np.pi * f * 5e-13
-    gm = loop * (yo + yi)
+    return t0 / ((1 + 1j * f / f1) * (1 + 1j * f / f2))
 
+
+def probe(gm, yo, yi):
+    # a unilateral driver gm with Yo at D and Yi at S, opened by vtian S D
     # run 1, vtian = 1: v(S) - v(D) = 1, i(vtian) = -Yi v(S)
     vs1 = yo / (yo + yi + gm)
-    vd1 = vs1 - 1
     # run 2, itian = 1 into D: v(S) = v(D), i(vtian) = -Yi v(S)
     vs2 = 1 / (yo + yi + gm)
-    write_wrdata(
-        path,
-        "frequency",
-        f,
-        {"vd1": vd1, "vs1": vs1, "iv1": -yi * vs1, "vd2": vs2, "vs2": vs2, "iv2": -yi * vs2},
-    )
+    return {"vd1": vs1 - 1, "vs1": vs1, "iv1": -yi * vs1, "vd2": vs2, "vs2": vs2, "iv2": -yi * vs2}
+
+
+def loop_two_pole(path, ugf, pm):
+    # T = gm / (Yo + Yi)
+    f = np.logspace(0, 9, 181)
+    yo = 2e-5 + 2j * np.pi * f * 1e-13
+    yi = 8e-5 + 2j * np.pi * f * 5e-13
+    gm = two_pole(f, ugf, pm) * (yo + yi)
+    write_wrdata(path, "frequency", f, probe(gm, yo, yi))
+
+
+def loop_pair(path, ugf, pm, in_phase_current=False):
+    # A pin pair driven antisymmetrically: the p side is the differential-mode
+    # half circuit with T = gm / (Yo + Yi), the n side its mirror. The common
+    # mode has a quarter of that gm. With in_phase_current, it_n is driven at +1
+    # in run 2, which leaves only the common-mode half circuit, the same on both
+    # sides.
+    f = np.logspace(0, 9, 181)
+    yo = 2e-5 + 2j * np.pi * f * 1e-13
+    yi = 8e-5 + 2j * np.pi * f * 5e-13
+    gm = two_pole(f, ugf, pm) * (yo + yi)
+    differential = probe(gm, yo, yi)
+    common = probe(gm / 4, yo, yi)
+    vectors = {}
+    for name in ("vd1", "vs1", "vd2", "vs2", "iv2"):
+        positive = common[name] if in_phase_current and name.endswith("2") else differential[name]
+        negative = positive if in_phase_current and name.endswith("2") else -positive
+        vectors[f"{name}p"] = positive
+        vectors[f"{name}n"] = negative
+    write_wrdata(path, "frequency", f, vectors)
 
 
 def garbled():
@@ -95,4 +118,7 @@ if __name__ == "__main__":
     tran_tone()
     loop_two_pole(HERE / "loop_pm60.txt", 10e6, 60)
     loop_two_pole(HERE / "loop_pm75.txt", 5e6, 75)
+    loop_pair(HERE / "loop_pair_pm50.txt", 20e6, 50)
+    loop_pair(HERE / "loop_pair_pm65.txt", 8e6, 65)
+    loop_pair(HERE / "loop_pair_in_phase.txt", 20e6, 50, in_phase_current=True)
     garbled()
