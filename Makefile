@@ -2,7 +2,7 @@ SIGNOFF_CONFIG := signoff/coquad.toml
 PYTHON ?= python3
 export PYTHONPATH := $(CURDIR)/measure
 
-.PHONY: all typical build unit signoff test clean
+.PHONY: all typical build unit signoff test clean crossings offset-shares
 
 all: typical
 
@@ -19,10 +19,50 @@ build/gen/coquad_dac.spice: cells/gen_dac.py
 unit:
 	$(PYTHON) -m unittest discover -s tests -v
 
-signoff: build
-	signoff run $(SIGNOFF_CONFIG)
+# every configuration in signoff/, the drawn first integrator included
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+signoff: build layout
+	status=0; for config in $(SIGNOFF_CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: unit signoff
+
+# coquad_int1 is drawn in an empty folder because a stale device cell there would shadow its generator
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout layout-plot
+
+layout: build/layout/coquad_int1.gds
+
+build/layout/coquad_int1.gds: layout/coquad_int1.tcl cells/coquad_int1.spice cells/coquad_fdccii.spice
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/coquad_int1.tcl </dev/null >magic.log
+	test -s $@
+
+layout-plot: doc/coquad_int1_layout.png
+
+doc/coquad_int1_layout.png: build/layout/coquad_int1.gds layout/plot_layout.py
+	$(PYTHON_EXE) layout/plot_layout.py $< $@
+
+# shortest benches of every block at the crossings of the operating range, run by hand
+CROSSINGS := ff_hot_low_vdd ff_hot_high_vdd ss_cold_low_rc ff_cold_high_rc tt_hot_high_rc
+CROSSING_BENCHES := powerup stability trim
+
+crossings: build layout
+	mkdir -p build/crossings
+	status=0; for corner in $(CROSSINGS); do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    signoff sim crossings/coquad_crossings.toml $$bench --corner $$corner --samples 0 \
+	      > build/crossings/$$bench.$$corner.txt 2>&1 || status=1; \
+	    grep -E '^row' build/crossings/$$bench.$$corner.txt; \
+	  done; \
+	done; exit $$status
+
+# offset of each device group at tt, by threshold shifts one device at a time
+offset-shares: build
+	$(PYTHON) benches/blocks/offset_shares.py --rst build/offset_shares/shares.rst
 
 clean:
 	rm -rf build
