@@ -16,5 +16,7 @@ Fix
 ---
 A matching diode takes the Z-side drains, the whole 5 uA Z sink is under common-mode control with
 10 uA tails in the feedback amplifier, and the diode and sinks are 8 um long. The Z common mode is now
-11 to 15 mV above VCM over the four corners. The remainder comes from the drain voltage of the
-sinks (0.5 V) against that of the diode (0.7 V) and is still open.
+11 to 15 mV above VCM over the four corners. The remainder came from the drain voltage of the sinks (0.5 V) against that of the diode (0.7 V).
+The output diode is now a self cascode, and the sinks are the same stack, so both see the same drain
+voltage. The Z common mode is 3 to 6 mV above VCM and no longer sets any overdrive, because each X
+common mode has its own loop (see the note on the X common mode).
