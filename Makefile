@@ -62,7 +62,10 @@ crossings: build layout
 
 # offset of each device group at tt, by threshold shifts one device at a time
 offset-shares: build
-	$(PYTHON) benches/blocks/offset_shares.py --rst build/offset_shares/shares.rst
+	$(PYTHON) tools/offset_shares.py --jobs 3 --work build/offset_shares --rst doc/offset_shares.rst
+
+# model sweep, trim logic and its flow, datasheet plots
+-include model/model.mk rtl/logic.mk doc/plots/plots.mk
 
 clean:
 	rm -rf build

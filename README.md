@@ -129,7 +129,7 @@ listed in `signoff/pending` with its reason, and `.ci/run` prints that list and 
 | `make layout` | draws coquad_int1 with Magic into build/layout/coquad_int1.gds |
 | `make layout-plot` | renders doc/coquad_int1_layout.png from that GDS |
 | `make crossings` | the powerup, stability and trim benches at five crossings of the operating range (crossings/coquad_crossings.toml) |
-| `make offset-shares` | the LP offset of each device group at tt, one threshold shift at a time (benches/blocks/offset_shares.py) |
+| `make offset-shares` | the LP offset of each device group at tt, one threshold shift at a time, into doc/offset_shares.rst (tools/offset_shares.py) |
 
 `signoff` is a tool that the project needs; it is installed on the build machine and is not part of the
 repository. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
@@ -150,6 +150,7 @@ for one.
 | crossings/ | configuration of the crossing runs, kept out of signoff/ because CI runs every file there |
 | benches/ | ngspice decks run by signoff; benches/blocks/ holds block check decks run by hand |
 | measure/ | the measurement package |
+| tools/ | the offset-share script behind `make offset-shares` |
 | tests/ | unit tests, tests/cases/ inputs written here, tests/faults/ planted faults |
 | signoff/ | configurations of the filter and of the drawn coquad_int1, locked limits and the pending list |
 | doc/ | design review, offset shares, crossings, notes on design failures, layout picture |
