@@ -118,7 +118,8 @@ range in doc/crossings.rst.
 signoff/coquad.toml ends in `SIGNOFF OPEN`: every row that fails is on the pending list, so the
 filter is not signed off. signoff/coquad_int1.toml ends in `SIGNOFF PASS`. Every open item is
 listed in `signoff/pending` with its reason, and `.ci/run` prints that list and its wall time.
-`make test` took 14 min 42 s of wall time on 8 cores.
+`make test` took 14 min 42 s of wall time on 8 cores. `.ci/run` on a clean clone with an empty HOME
+gave the same figures in 15 min 12 s (2026-12-24, with other jobs sharing the 8 cores).
 
 ## Use
 
