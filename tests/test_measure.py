@@ -135,6 +135,18 @@ class BiquadFit(unittest.TestCase):
                             if with_hp:
                                 self.assertAlmostEqual(fit.hp_gain, 1.2, delta=1e-4)
 
+    def test_pole_above_ten_f0(self):
+        for f0 in (1.0e6, 0.83e6, 1.2e6):
+            for q in (0.707, 0.64, 0.78):
+                for ratio in (10, 14, 20, 35, 50, 70, 100):
+                    for sign in (1, -1):
+                        with self.subTest(f0=f0, q=q, ratio=ratio, sign=sign):
+                            lp, bp, hp = biquad(self.f, f0, q, parasitic=ratio * f0)
+                            fit = fit_biquad(self.f, lp, sign * bp, hp)
+                            self.assertAlmostEqual(fit.f0 / f0, 1, delta=0.005)
+                            self.assertAlmostEqual(fit.q / q, 1, delta=0.02)
+                            self.assertEqual(fit.bp_gain > 0, sign > 0)
+
     def test_two_poles(self):
         for f0, q in ((1.0e6, 0.707), (0.83e6, 0.64)):
             with self.subTest(f0=f0, q=q):
