@@ -65,7 +65,7 @@ offset-shares: build
 	$(PYTHON) tools/offset_shares.py --jobs 3 --work build/offset_shares --rst doc/offset_shares.rst
 
 # model sweep, trim logic and its flow, datasheet plots
--include model/model.mk rtl/logic.mk doc/plots/plots.mk
+include model/model.mk rtl/logic.mk doc/plots/plots.mk
 
 clean:
 	rm -rf build

@@ -149,8 +149,8 @@ xlb1 op vbp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=12 ad=2.9 as=2.9 pd=20.58 ps=
 xlb2 op vbp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=12 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xlb3 op vbp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=12 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xlb4 op vbp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=12 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcomp_p op VSS sky130_fd_pr__cap_mim_m3_1 w=21 l=21 $ 0.9 pF dominant pole, the X loop near 10 MHz: 57 deg at ff, 85 C with the input pairs' gates on X
-xcomp_n on VSS sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+xcomp_p op VSS sky130_fd_pr__cap_mim_m3_1 w=20.4 l=20.4 $ 0.85 pF dominant pole, the X loop near 10 MHz: 56 deg at ff, 85 C, 1.89 V; 0.9 pF cut the HP gain at 10 MHz to -3.04 dB at tt, 85 C, high passives
+xcomp_n on VSS sky130_fd_pr__cap_mim_m3_1 w=20.4 l=20.4
 
 * side p: follower onto XP, class-A sink, folded copy of its drain current to ZP
 * The sense diode carries xsp minus the follower current, 5 uA at rest, and its nmos

@@ -111,18 +111,18 @@ Second review
      - The last two codes of a six-step search do not always bracket the target, so keeping the
        nearer of them can miss the nearest code.
      - major
-     - The trim bench measures the last code below the target and the one above it. The trim logic
-       is not built yet. Its rule is recorded on the pending list: keep the nearest codes below and
-       above the target with their errors, and test both halves of all 63 steps.
-     - f0 at every corner
+     - The trim bench measures the last code below the target and the one above it. coquad_trim keeps
+       the nearest codes below and above the target with their errors, measures code 0 when it
+       becomes the lower bracket, and ends on the code of smaller error.
+     - f0 at every corner; logic_bench, with targets in both halves of all 63 steps
    * - 3
      - No measurement request ties an f0 error to its code, so a held error_valid walks the code to
        the bottom of the range.
      - major
-     - The trim logic is not built yet. The rule is recorded on the pending list: a measure request
-       after the code settles, one error_valid pulse for each request, a signed and saturating error
-       with a stated LSB, and tests with stale and held valid signals.
-     - logic_bench, when built
+     - coquad_trim raises a measure request once the code has settled, takes exactly one error_valid
+       pulse for each request, and reads a signed error saturated at +-127 with an LSB of 0.25 % of
+       the target.
+     - logic_bench, with stale, early, repeated and held valid signals
    * - 4
      - No row sees the high-pass output, so a swapped or dead HP buffer passes.
      - major
@@ -217,4 +217,4 @@ was checked against the kit's model files before the plan changed again.
      - major
      - The fit models one real pole shared by every output over f0/3 to 3 f0, and refuses a
        pole inside the band.
-     - unit tests with poles at 10, 20 and 30 f0; model_f0 when built
+     - unit tests with one pole from 10 to 100 f0 and either band-pass sign; model_f0

@@ -27,8 +27,14 @@ degrees, and the compensation capacitor sets the rest.
 The capacitor is bounded from both sides by the extracted filter. With 1 pF the X loop crossed near
 9 MHz at ss_hot and the high-pass gain at 10 MHz fell to -3.56 dB (row function_hp, limit -3 dB),
 while pm_x_all read 59.7 degrees at ff, 85 C, 1.89 V. With 0.8 pF the gain was -2.15 dB but the
-margin 55.5 degrees. The capacitor is 0.9 pF: -2.84 dB and 57.8 degrees. More follower current
-(20 and 25 uA were tried) moved the margin by 1 degree and the gain by 0.1 dB.
+margin 55.5 degrees. 0.9 pF gave -2.84 dB and 57.8 degrees. More follower current (20 and 25 uA
+were tried) moved the margin by 1 degree and the gain by 0.1 dB.
+
+The crossing runs then found -3.04 dB at tt, 85 C, 1.89 V with high passives, where high MIM
+capacitance and heat both slow the loop. The capacitor is now 0.85 pF (20.4 um square). One run of
+each bench (signoff sim, 2026-12-24) gave -2.61 dB at that crossing and -2.42 dB at ss_hot, 56.4
+degrees for pm_x_all at ff, 85 C, 1.89 V with low passives, and 62.0 degrees for the extracted
+coquad_int1 alone at ss_hot.
 
 A (YC, YB) pair larger than the (YA, XS) pair was also tried: the two pairs then run at different
 inversion levels, their gm ratio fell to 0.93 and the low-pass DC gain with it, so both pairs keep

@@ -61,14 +61,22 @@ bottom plate on VSS. Every simulation of the filter uses its extracted netlist.
 
 ![coquad_int1 layout](doc/coquad_int1_layout.png)
 
+The trim sequencer coquad_trim (rtl/coquad_trim.sv, 50 MHz) searches the code on the sign of a
+signed f0 error from the product chip's meter, keeps the nearest codes below and above the target
+and ends on the nearer one. Its testbench closes the loop through the real-number model
+(model/coquad_model.sv), which computes f0, Q, the LP offset and the supply current against code
+from the triode conductance, X gain, Z copy ratio and output resistance, node capacitances and
+block currents that the model bench measures at each corner. The datasheet (doc/datasheet.rst)
+gives the trim procedure and interface, and doc/error_budget.rst splits the f0 and Q errors.
+
 ## Ports
 
 | pin | direction | meaning |
 |---|---|---|
 | VDD, VSS | supply | 1.71 to 1.89 V |
 | INP, INN | input | differential input, common mode VCM within 10 mV |
-| HPP, HPN | output | high-pass, unity gain at high frequency |
-| BPP, BPN | output | band-pass, unity gain at f0 |
+| HPP, HPN | output | high-pass, ideally unity gain at high frequency (1.2 to 1.3 at its peak near 2 to 3 MHz) |
+| BPP, BPN | output | band-pass, ideally unity gain at f0 (1.17 to 1.33 after trim) |
 | LPP, LPN | output | low-pass, unity gain at DC |
 | VREF | input | 1.6 V reference for the DAC string, about 9 uA |
 | IBIAS | input | 10 uA bias current into the pin |
@@ -130,6 +138,10 @@ gave the same figures in 15 min 12 s (2026-12-24, with other jobs sharing the 8 
 | `make layout` | draws coquad_int1 with Magic into build/layout/coquad_int1.gds |
 | `make layout-plot` | renders doc/coquad_int1_layout.png from that GDS |
 | `make crossings` | the powerup, stability and trim benches at five crossings of the operating range (crossings/coquad_crossings.toml) |
+| `make sweep` | all 64 codes at every corner on the model, with parameters from its block decks, into doc/sweep.rst and doc/f0_vs_code.png |
+| `make logic` | the trim sequencer's testbench through the model and its reset tests (rtl/logic_bench.sh) |
+| `make flow` | the stock ORFS flow of coquad_trim with slow and fast corners (flow/run_flow.sh) |
+| `make plots RUN=...` | datasheet plots and doc/performance.rst from a sign-off run folder |
 | `make offset-shares` | the LP offset of each device group at tt, one threshold shift at a time, into doc/offset_shares.rst (tools/offset_shares.py) |
 
 `signoff` is a tool that the project needs; it is installed on the build machine and is not part of the
@@ -149,9 +161,12 @@ for one.
 | cells/ | one block a file, hand-written SPICE except the generated DAC |
 | layout/ | Magic Tcl script of coquad_int1 and the script that renders its picture |
 | crossings/ | configuration of the crossing runs, kept out of signoff/ because CI runs every file there |
-| benches/ | ngspice decks run by signoff; benches/blocks/ holds block check decks run by hand |
+| benches/ | ngspice decks run by signoff |
+| model/ | real-number model, its command bench with block decks, the code sweep and the error-budget script |
+| rtl/ | trim sequencer coquad_trim, its testbench and reset test, the logic bench script |
+| flow/ | stock ORFS flow of coquad_trim on sky130hd, SDC and report script |
 | measure/ | the measurement package |
 | tools/ | the offset-share script behind `make offset-shares` |
 | tests/ | unit tests, tests/cases/ inputs written here, tests/faults/ planted faults |
 | signoff/ | configurations of the filter and of the drawn coquad_int1, locked limits and the pending list |
-| doc/ | design review, offset shares, crossings, notes on design failures, layout picture |
+| doc/ | datasheet, error budget, model sweep, design review, offset shares, crossings, notes on design failures, plots; doc/plots/ holds the plot scripts |
