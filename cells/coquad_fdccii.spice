@@ -35,50 +35,50 @@ xnt2 tref vbn VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 p
 xnt3 tref vbn VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xnt4 tref vbn VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xku vbt nref uref VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpt1 uref vbt VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=14 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tail unit, 1.25 uA, 112 um2; longer units starve at ss, -40 C
-xpt2 uref vbt VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=14 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpt3 uref vbt VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=14 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpt4 uref vbt VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=14 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpt5 uref vbt VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=14 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpt6 uref vbt VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=14 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpt7 uref vbt VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=14 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpt8 uref vbt VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=14 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpt1 uref vbt VDD VDD sky130_fd_pr__pfet_01v8 w=11.4 l=20 ad=3.306 as=3.306 pd=23.38 ps=23.38 $ tail unit, 1.25 uA, 228 um2; long for the gm match of the (YA, XS) tails, wide to keep the 8/14 overdrive for room at ss, -40 C
+xpt2 uref vbt VDD VDD sky130_fd_pr__pfet_01v8 w=11.4 l=20 ad=3.306 as=3.306 pd=23.38 ps=23.38
+xpt3 uref vbt VDD VDD sky130_fd_pr__pfet_01v8 w=11.4 l=20 ad=3.306 as=3.306 pd=23.38 ps=23.38
+xpt4 uref vbt VDD VDD sky130_fd_pr__pfet_01v8 w=11.4 l=20 ad=3.306 as=3.306 pd=23.38 ps=23.38
+xpt5 uref vbt VDD VDD sky130_fd_pr__pfet_01v8 w=11.4 l=20 ad=3.306 as=3.306 pd=23.38 ps=23.38
+xpt6 uref vbt VDD VDD sky130_fd_pr__pfet_01v8 w=11.4 l=20 ad=3.306 as=3.306 pd=23.38 ps=23.38
+xpt7 uref vbt VDD VDD sky130_fd_pr__pfet_01v8 w=11.4 l=20 ad=3.306 as=3.306 pd=23.38 ps=23.38
+xpt8 uref vbt VDD VDD sky130_fd_pr__pfet_01v8 w=11.4 l=20 ad=3.306 as=3.306 pd=23.38 ps=23.38
 
 * tails, 10 uA each
 * Eight units give the (YAP, XSP) and (YAN, XSN) tails 0.2 % sigma against each other,
 * which sets the CMRR: a common-mode input reaches X only through their gm difference.
-xtap1 tap vbt VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=14 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtap2 tap vbt VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=14 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtap3 tap vbt VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=14 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtap4 tap vbt VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=14 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtap5 tap vbt VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=14 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtap6 tap vbt VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=14 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtap7 tap vbt VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=14 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtap8 tap vbt VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=14 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtcp1 tcp vbt VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=14 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtcp2 tcp vbt VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=14 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtcp3 tcp vbt VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=14 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtcp4 tcp vbt VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=14 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtcp5 tcp vbt VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=14 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtcp6 tcp vbt VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=14 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtcp7 tcp vbt VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=14 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtcp8 tcp vbt VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=14 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtan1 tan vbt VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=14 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtan2 tan vbt VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=14 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtan3 tan vbt VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=14 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtan4 tan vbt VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=14 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtan5 tan vbt VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=14 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtan6 tan vbt VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=14 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtan7 tan vbt VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=14 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtan8 tan vbt VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=14 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtcn1 tcn vbt VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=14 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtcn2 tcn vbt VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=14 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtcn3 tcn vbt VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=14 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtcn4 tcn vbt VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=14 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtcn5 tcn vbt VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=14 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtcn6 tcn vbt VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=14 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtcn7 tcn vbt VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=14 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtcn8 tcn vbt VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=14 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtap1 tap vbt VDD VDD sky130_fd_pr__pfet_01v8 w=11.4 l=20 ad=3.306 as=3.306 pd=23.38 ps=23.38
+xtap2 tap vbt VDD VDD sky130_fd_pr__pfet_01v8 w=11.4 l=20 ad=3.306 as=3.306 pd=23.38 ps=23.38
+xtap3 tap vbt VDD VDD sky130_fd_pr__pfet_01v8 w=11.4 l=20 ad=3.306 as=3.306 pd=23.38 ps=23.38
+xtap4 tap vbt VDD VDD sky130_fd_pr__pfet_01v8 w=11.4 l=20 ad=3.306 as=3.306 pd=23.38 ps=23.38
+xtap5 tap vbt VDD VDD sky130_fd_pr__pfet_01v8 w=11.4 l=20 ad=3.306 as=3.306 pd=23.38 ps=23.38
+xtap6 tap vbt VDD VDD sky130_fd_pr__pfet_01v8 w=11.4 l=20 ad=3.306 as=3.306 pd=23.38 ps=23.38
+xtap7 tap vbt VDD VDD sky130_fd_pr__pfet_01v8 w=11.4 l=20 ad=3.306 as=3.306 pd=23.38 ps=23.38
+xtap8 tap vbt VDD VDD sky130_fd_pr__pfet_01v8 w=11.4 l=20 ad=3.306 as=3.306 pd=23.38 ps=23.38
+xtcp1 tcp vbt VDD VDD sky130_fd_pr__pfet_01v8 w=11.4 l=20 ad=3.306 as=3.306 pd=23.38 ps=23.38
+xtcp2 tcp vbt VDD VDD sky130_fd_pr__pfet_01v8 w=11.4 l=20 ad=3.306 as=3.306 pd=23.38 ps=23.38
+xtcp3 tcp vbt VDD VDD sky130_fd_pr__pfet_01v8 w=11.4 l=20 ad=3.306 as=3.306 pd=23.38 ps=23.38
+xtcp4 tcp vbt VDD VDD sky130_fd_pr__pfet_01v8 w=11.4 l=20 ad=3.306 as=3.306 pd=23.38 ps=23.38
+xtcp5 tcp vbt VDD VDD sky130_fd_pr__pfet_01v8 w=11.4 l=20 ad=3.306 as=3.306 pd=23.38 ps=23.38
+xtcp6 tcp vbt VDD VDD sky130_fd_pr__pfet_01v8 w=11.4 l=20 ad=3.306 as=3.306 pd=23.38 ps=23.38
+xtcp7 tcp vbt VDD VDD sky130_fd_pr__pfet_01v8 w=11.4 l=20 ad=3.306 as=3.306 pd=23.38 ps=23.38
+xtcp8 tcp vbt VDD VDD sky130_fd_pr__pfet_01v8 w=11.4 l=20 ad=3.306 as=3.306 pd=23.38 ps=23.38
+xtan1 tan vbt VDD VDD sky130_fd_pr__pfet_01v8 w=11.4 l=20 ad=3.306 as=3.306 pd=23.38 ps=23.38
+xtan2 tan vbt VDD VDD sky130_fd_pr__pfet_01v8 w=11.4 l=20 ad=3.306 as=3.306 pd=23.38 ps=23.38
+xtan3 tan vbt VDD VDD sky130_fd_pr__pfet_01v8 w=11.4 l=20 ad=3.306 as=3.306 pd=23.38 ps=23.38
+xtan4 tan vbt VDD VDD sky130_fd_pr__pfet_01v8 w=11.4 l=20 ad=3.306 as=3.306 pd=23.38 ps=23.38
+xtan5 tan vbt VDD VDD sky130_fd_pr__pfet_01v8 w=11.4 l=20 ad=3.306 as=3.306 pd=23.38 ps=23.38
+xtan6 tan vbt VDD VDD sky130_fd_pr__pfet_01v8 w=11.4 l=20 ad=3.306 as=3.306 pd=23.38 ps=23.38
+xtan7 tan vbt VDD VDD sky130_fd_pr__pfet_01v8 w=11.4 l=20 ad=3.306 as=3.306 pd=23.38 ps=23.38
+xtan8 tan vbt VDD VDD sky130_fd_pr__pfet_01v8 w=11.4 l=20 ad=3.306 as=3.306 pd=23.38 ps=23.38
+xtcn1 tcn vbt VDD VDD sky130_fd_pr__pfet_01v8 w=11.4 l=20 ad=3.306 as=3.306 pd=23.38 ps=23.38
+xtcn2 tcn vbt VDD VDD sky130_fd_pr__pfet_01v8 w=11.4 l=20 ad=3.306 as=3.306 pd=23.38 ps=23.38
+xtcn3 tcn vbt VDD VDD sky130_fd_pr__pfet_01v8 w=11.4 l=20 ad=3.306 as=3.306 pd=23.38 ps=23.38
+xtcn4 tcn vbt VDD VDD sky130_fd_pr__pfet_01v8 w=11.4 l=20 ad=3.306 as=3.306 pd=23.38 ps=23.38
+xtcn5 tcn vbt VDD VDD sky130_fd_pr__pfet_01v8 w=11.4 l=20 ad=3.306 as=3.306 pd=23.38 ps=23.38
+xtcn6 tcn vbt VDD VDD sky130_fd_pr__pfet_01v8 w=11.4 l=20 ad=3.306 as=3.306 pd=23.38 ps=23.38
+xtcn7 tcn vbt VDD VDD sky130_fd_pr__pfet_01v8 w=11.4 l=20 ad=3.306 as=3.306 pd=23.38 ps=23.38
+xtcn8 tcn vbt VDD VDD sky130_fd_pr__pfet_01v8 w=11.4 l=20 ad=3.306 as=3.306 pd=23.38 ps=23.38
 
 * input pairs, drains summed crosswise: fa takes the YAP, YCP, XSN and YBN sides
 * Three 100 um2 units a device is as much gate as the X node takes. Each pair's tail is

@@ -195,7 +195,7 @@ was checked against the kit's model files before the plan changed again.
    * - 17
      - The random Q shares added to 1.9 %, not 1.5 %, and 8/4 um tails gave 1.2 % per tail.
      - minor
-     - Tails are eight 8/14 um units from a reference of the same unit.
+     - Tails are eight 11.4/20 um units from a reference of the same unit.
      - q_mismatch (Q sigma printed with the 40 samples)
    * - 18
      - The X loop margin is thinnest at fast and hot (55.9 degrees at ff, 85 C, 1.89 V), where no

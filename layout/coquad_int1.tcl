@@ -298,8 +298,8 @@ set cm_y 199.1
 set casc_y 212.4
 set fold_y 220.3
 set in_y [/ [ceil [* [+ $fold_y 9.3 [/ $finger 2.0] 1.47] 10.0]] 10.0]
-set tail_y [/ [ceil [* [+ $in_y [/ $finger 2.0] 8.8] 10.0]] 10.0]
-set bias_y [+ $tail_y 53.0]
+set tail_y [/ [ceil [* [+ $in_y [/ $finger 2.0] 10.5] 10.0]] 10.0]
+set bias_y [+ $tail_y 68.3]
 set ref_y [+ $bias_y 11.1]
 
 # c1 units share one m3 plate at VSS. Each top plate reaches its m5 bus through an m4 tab, in the channel
@@ -504,7 +504,7 @@ foreach name {icp iap ian icn} x $wells tail {tcp tap tan tcn} units {
 }
 
 # tails in the vdd well, tap against tan and tcp against tcn, then the tail reference
-bank tail pfet_01v8 8 14 15.4 $center $tail_y {DANNAANNAD DNAANNAAND DCMMCCMMCD DMCCMMCCMD DUUUUUUUUD} {
+bank tail pfet_01v8 11.4 20 21.4 $center $tail_y {DANNAANNAD DNAANNAAND DCMMCCMMCD DMCCMMCCMD DUUUUUUUUD} {
     A {tap vbt VDD} N {tan vbt VDD} C {tcp vbt VDD} M {tcn vbt VDD} U {uref vbt VDD}
 } [list VDD $vdd_edge tcp [lindex $wells 0] tap [lindex $wells 1] tan [lindex $wells 2] tcn [lindex $wells 3] \
     uref 122.0 vbt 113.5] dummy VDD tap ntap well 1 order {tap tcp uref VDD tan tcn}

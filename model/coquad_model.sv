@@ -67,43 +67,43 @@ module coquad_model (
 
   // conveyors (conveyor deck): X gain and its lag, which grows with the resistor's conductance,
   // Z copy ratio and its lag, conductance and capacitance on X that the copy conveys
-  real x1_gain = 9.959983e-01;              // 1, X against the feedback inputs YB and YC
-  real x1_lag_s = 1.517942e-08;             // s, at zero load
-  real x1_lag_load_s_per_s = 1.142118e-04;  // s/S, added lag per siemens of triode conductance
-  real x1_lag2_s2 = 1.200365e-16;           // s^2, second-order term of the X response
-  real z1_copy = 9.867575e-01;              // 1, Z current against X follower current
-  real z1_copy_lag_s = 2.027237e-08;        // s
-  real z1_copy_lag2_s2 = 3.677741e-17;      // s^2
-  real x1_conductance_s = 2.004821e-07;     // S, per side
-  real x1_capacitance_f = 6.951309e-13;     // F, per side, buffer input and wire included
-  real x2_gain = 9.961730e-01;              // 1, X against YA
-  real x2_lag_s = 1.338766e-08;             // s
-  real x2_lag_load_s_per_s = 1.000349e-04;  // s/S
-  real x2_lag2_s2 = 6.360265e-17;           // s^2
-  real z2_copy = 9.793087e-01;              // 1
-  real z2_copy_lag_s = 1.663980e-08;        // s
-  real z2_copy_lag2_s2 = 2.082084e-16;      // s^2
-  real x2_conductance_s = 5.092430e-07;     // S
-  real x2_capacitance_f = 2.149958e-13;     // F
+  real x1_gain = 9.959972e-01;              // 1, X against the feedback inputs YB and YC
+  real x1_lag_s = 1.517854e-08;             // s, at zero load
+  real x1_lag_load_s_per_s = 1.142124e-04;  // s/S, added lag per siemens of triode conductance
+  real x1_lag2_s2 = 1.200544e-16;           // s^2, second-order term of the X response
+  real z1_copy = 9.868296e-01;              // 1, Z current against X follower current
+  real z1_copy_lag_s = 2.027437e-08;        // s
+  real z1_copy_lag2_s2 = 3.520965e-17;      // s^2
+  real x1_conductance_s = 1.990387e-07;     // S, per side
+  real x1_capacitance_f = 6.952167e-13;     // F, per side, buffer input and wire included
+  real x2_gain = 9.961726e-01;              // 1, X against YA
+  real x2_lag_s = 1.338655e-08;             // s
+  real x2_lag_load_s_per_s = 1.000353e-04;  // s/S
+  real x2_lag2_s2 = 6.360590e-17;           // s^2
+  real z2_copy = 9.794151e-01;              // 1
+  real z2_copy_lag_s = 1.664404e-08;        // s
+  real z2_copy_lag2_s2 = 2.058413e-16;      // s^2
+  real x2_conductance_s = 5.070469e-07;     // S
+  real x2_capacitance_f = 2.150364e-13;     // F
 
   // Z nodes, per side: MIM units and wire from the netlist, devices from the conveyor deck
-  real z1_resistance_ohm = 2.704180e+06;    // ohm, conveyor output
+  real z1_resistance_ohm = 2.704179e+06;    // ohm, conveyor output
   real c1_mim_f = 5.000000e-12;             // F, MIM units from the netlist, unit from the conveyor deck
   real c1_wire_f = 4.573109e-13;            // F, capacitors on the node in the netlists
-  real c1_device_f = 2.245402e-13;          // F, gates and junctions on the node (conveyor deck)
-  real z2_resistance_ohm = 2.704400e+06;    // ohm
+  real c1_device_f = 2.246673e-13;          // F, gates and junctions on the node (conveyor deck)
+  real z2_resistance_ohm = 2.704399e+06;    // ohm
   real c2_mim_f = 1.000000e-11;             // F
   real c2_wire_f = 5.000000e-14;            // F
-  real c2_device_f = 2.224597e-13;          // F
-  real coupling_f = 3.990790e-13;           // F, YB to YC through the first conveyor's shared tail
+  real c2_device_f = 2.224641e-13;          // F
+  real coupling_f = 3.990431e-13;           // F, YB to YC through the first conveyor's shared tail
 
   // offsets with every input at VCM (conveyor deck)
-  real z1_offset_a = 6.852230e-16;          // A, differential Z current of the first conveyor
-  real z2_offset_a = 4.136490e-17;          // A, of the second
-  real buffer_offset_v = 8.389280e-13;      // V, output buffer, differential
+  real z1_offset_a = 3.105950e-16;          // A, differential Z current of the first conveyor
+  real z2_offset_a = -3.329780e-17;          // A, of the second
+  real buffer_offset_v = 5.107470e-13;      // V, output buffer, differential
 
   // block currents from VDD (conveyor deck)
-  real int1_a = 2.080720e-04;               // A
+  real int1_a = 2.080710e-04;               // A
   real int2_a = 2.080720e-04;               // A
   real buffer_a = 5.875810e-05;             // A, each of three
 

@@ -24,3 +24,8 @@ are 8/14 um instead of 8/20 um, which gives them about 0.1 V more room at ss, -4
 the input common mode pushes the tails towards triode. Together they cut the shift at ss_cold from
 1.95 to 1.5 % for +10 mV. The longer tail unit matched better, and the worst CMRR sample fell from
 52.7 to 46.1 dB with the shorter one.
+
+The tail units were later drawn 11.4/20 um, the width and length of 8/14 scaled together. That keeps
+the overdrive and the room of 8/14 and gives the length of 8/20 for matching, at twice the area.
+The worst CMRR sample had fallen to 44.2 dB with 8/14 units once the layout changed (see the note
+on the CMRR of the input pairs).
