@@ -9,8 +9,8 @@ buffers from 0 V and checks the low-pass and high-pass responses, the stability 
 feedback loop, and the trim bench searches the code and fits f0 and Q with the input common mode
 at VCM and 10 mV either side.
 
-The runs were made with ``make crossings`` on 2026-12-24 (07:00, after the change of the X loop's
-compensation to 0.85 pF), which calls ``signoff sim
+The runs were made with ``make crossings`` on 2026-12-24 (08:11, on the final cells: 0.85 pF of X
+loop compensation and 11.4/20 um tail units), which calls ``signoff sim
 crossings/coquad_crossings.toml BENCH --corner CROSSING --samples 0`` for each bench and crossing.
 That configuration includes signoff/coquad.toml and adds the five corners, so coquad_int1 is the
 extracted layout and every other block is its schematic. The margins in the table are those at the crossing
@@ -27,47 +27,50 @@ itself; the pm_x_all row also repeats the stability bench at 1.71 and 1.89 V and
      - f0 with input CM -10 / +10 mV (MHz)
    * - ff, 85 C, 1.71 V, low passives
      - -0.35 / -39.1
-     - -1.58 / -119.7
-     - 56.7 / 78.3 / 64.9
-     - 36, 1.007, 0.708
-     - 1.007 / 1.014
+     - -1.57 / -119.7
+     - 56.7 / 78.6 / 64.9
+     - 36, 1.008, 0.707
+     - 1.008 / 1.015
    * - ff, 85 C, 1.89 V, low passives
      - -0.36 / -39.0
-     - -1.48 / -118.6
-     - 56.4 / 77.4 / 64.7
-     - 36, 0.991, 0.703
-     - 0.994 / 0.997
+     - -1.47 / -118.6
+     - 56.4 / 77.6 / 64.7
+     - 36, 0.992, 0.702
+     - 0.995 / 0.997
    * - ss, -40 C, 1.71 V, low passives
-     - -0.25 / -38.4
+     - -0.25 / -38.5
      - -0.40 / -84.0
-     - 60.5 / 70.3 / 63.2
-     - 31, 1.010, 0.683
-     - 1.008 / 1.026
+     - 60.5 / 70.9 / 63.2
+     - 31, 1.011, 0.683
+     - 1.009 / 1.027
    * - ff, -40 C, 1.89 V, high passives
-     - -0.27 / -39.3
-     - -1.59 / -96.5
-     - 65.0 / 73.9 / 62.8
-     - 28, 0.999, 0.675
-     - 1.002 / 1.009
+     - -0.27 / -39.4
+     - -1.58 / -96.5
+     - 65.1 / 74.1 / 62.8
+     - 28, 1.000, 0.674
+     - 1.002 / 1.010
    * - tt, 85 C, 1.89 V, high passives
-     - -0.35 / -44.0
-     - -2.61 / -125.1
-     - 62.3 / 75.2 / 61.5
+     - -0.35 / -44.1
+     - -2.60 / -125.0
+     - 62.3 / 75.4 / 61.4
      - 51, 0.992, 0.698
      - 0.994 / 0.996
 
-Every block started and worked at every crossing, and every row of signoff/coquad.toml was met.
+Every block started and worked at every crossing. Because the crossing configuration includes
+signoff/coquad.toml, the rows with ``at`` (pm_x_all and function_hp_hot) also ran at 85 C and
+1.89 V, and -40 C, of each crossing. One of those runs missed a row: with fast transistors and high
+passives at 85 C and 1.89 V, the high-pass gain at 10 MHz was -3.12 dB (phase -129.0 degrees)
+against the -3 dB of function_hp_hot. Every other row was met. This case is on the pending list.
 
-The first run of the crossings, with 0.9 pF of compensation, missed one row. At tt, 85 C, 1.89 V
-with high passives the high-pass gain at 10 MHz was -3.04 dB against the -3 dB of function_hp. The
-high-pass output is X1, and at 10 MHz it follows the input only as far as the X loop's bandwidth
-allows, which high MIM capacitance and heat both reduce. The compensation is now 0.85 pF, which
-gives -2.61 dB there, and the X margin stays above 55 degrees at every corner and crossing (see the
-note on the X loop and its input pairs). The case stays a row of the crossing configuration
-(function_hp at tt_hot_high_rc), and CI holds the high-pass gain at 85 C and 1.89 V at each of its
-own corners (row function_hp_hot, -2.31 dB at ss_hot in one run of the powerup bench).
+The high-pass output is X1, and at 10 MHz it follows the input only as far as the X loop's
+bandwidth allows, which high MIM capacitance and heat both reduce. The first run of the crossings,
+with 0.9 pF of compensation, missed function_hp at tt, 85 C, 1.89 V with high passives (-3.04 dB).
+The compensation is now 0.85 pF, which gives -2.60 dB there. The capacitor is bounded from the
+other side by the X margin with fast transistors, low passives and heat (56.4 degrees at 1.89 V,
+against 55), and 0.8 pF left 55.5 degrees (see the note on the X loop and its input pairs). The
+attempts on this trade are recorded in that note.
 
 Three figures are close to their limits: the X margin at 85 C and 1.89 V (55.9 degrees with slow
 transistors and low passives, 56.4 degrees with fast ones), f0 with the input common mode 10 mV high
-at ss, -40 C, 1.71 V with low passives (1.026 MHz against 1.03 MHz), where the kept code already
-sits 1 % high, and the high-pass gain at tt, 85 C, 1.89 V with high passives.
+at ss, -40 C, 1.71 V with low passives (1.027 MHz against 1.03 MHz), and the high-pass gain at
+10 MHz with high passives and heat.

@@ -124,7 +124,7 @@ Pins
      - 0.5 V, high impedance (see below)
 
 The VREF current and the IBIAS pin voltage are operating-point figures of the thd testbench in the
-run build/ref_run_coquad (make test, 2026-12-24), with the extracted core.
+run build/final_run_coquad (.ci/run on a clean clone, 2026-12-24), with the extracted core.
 
 Operating conditions
 --------------------
@@ -350,8 +350,6 @@ and the offset is judged as the mean plus and minus three standard deviations of
 
 .. include:: performance.rst
 
-The rows marked not measured belong to the real-number model and the trim logic, which were not
-built when this run was made.
 
 Responses
 ~~~~~~~~~
@@ -359,12 +357,14 @@ Responses
 .. figure:: coquad_responses.png
 
    Magnitude of the LP, BP and HP responses at the four corners, each at the code that the trim
-   kept. Extracted core, run build/ref_run_coquad (make test, 2026-12-24).
+   kept. Extracted core, run build/final_run_coquad (.ci/run on a clean clone, 2026-12-24).
 
-At the kept codes of this run the low-pass gain is about -0.14 dB at 10 kHz. The band-pass gain at
-f0 is 1.17 to 1.33 (1.4 to 2.5 dB) over the corners, above the ideal unity. The high-pass gain
-peaks at 1.2 to 1.3 between 2 and 3 MHz and falls off above about 5 MHz, where the bandwidth of the
-X1 loop and of the output buffer limits it.
+At the kept codes of this run the low-pass gain is -0.13 to -0.15 dB at 10 kHz. The band-pass
+peak is 1.17 to 1.31 (1.3 to 2.4 dB) over the corners, above the ideal unity. The high-pass gain
+peaks at 1.19 to 1.31 between 2.1 and 2.8 MHz and falls off above about 5 MHz, where the bandwidth
+of the X1 loop and of the output buffer limits it. With fast transistors, high passives, 85 C and 1.89 V, a
+combination outside the four corners, the high-pass gain at 10 MHz was -3.12 dB in a crossing run
+(make crossings, 2026-12-24).
 
 Offset and Q over mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -373,25 +373,25 @@ Offset and Q over mismatch
 
    Differential low-pass output offset at code 32 in 40 mismatch samples at tt, with the mean, the
    mean plus and minus three standard deviations and the limits. Extracted core, run
-   build/ref_run_coquad (make test, 2026-12-24).
+   build/final_run_coquad (.ci/run on a clean clone, 2026-12-24).
 
-In this run one sample (number 40) lies at -13.1 mV, well apart from the other 39, which lie between
--6.5 and 6.0 mV.
+In this run the samples lie between -10.0 and 4.9 mV, with a mean of -1.8 mV and a sigma of
+3.6 mV, so the mean minus three sigma is -12.7 mV against the 15 mV limit.
 
 .. figure:: coquad_q_mismatch.png
 
    Q after trim in the same 40 samples, with the limits of 0.64 and 0.78. Extracted core, run
-   build/ref_run_coquad (make test, 2026-12-24).
+   build/final_run_coquad (.ci/run on a clean clone, 2026-12-24).
 
 Error budget
 ------------
 
 The trim takes out every error that scales R1 R2 C1 C2 together. f0 after trim then carries half
 the code step (1.2 to 1.6 % over the corners, from the model sweep), half an LSB of the meter
-(0.125 %) and the shift with the input common mode held 10 mV off VCM (up to 1.25 % at ff_cold on
-transistors), 3.0 % in the worst case against the 3 % window. Q is not trimmed. Its systematic
+(0.125 %) and the shift with the input common mode held 10 mV off VCM (up to 1.47 % at ss_cold on
+transistors). The worst measured case is 2.8 % (ss_cold, +10 mV) against the 3 % window. Q is not trimmed. Its systematic
 terms (follower and copy lag, node capacitance, coupling) add up to about +15 % at tt and are taken
-back by the length ratio of R2 to R1. Of the 1.1 % sigma of Q over 40 samples, the triode pairs
+back by the length ratio of R2 to R1. Of the 1.2 % sigma of Q over 40 samples, the triode pairs
 account for 0.5 % and the MIM ratio for under 0.01 %. The split, term by term and corner by corner,
 is in the error budget (Error budget of f0 and Q after trim).
 

@@ -30,24 +30,25 @@ f0
      - 0.125 %
      - the trim interface (LSB 0.25 % of the target)
    * - input common mode 10 mV off VCM after trim
-     - up to 1.3 %
-     - trim bench, rows f0_cm_low and f0_cm_high, 1.25 % at ff_cold
+     - up to 1.5 %
+     - trim bench, rows f0_cm_low and f0_cm_high, 1.47 % at ss_cold and 1.22 % at ff_cold
    * - capacitor ratio C1/C2
      - none after trim
      - the trim takes out the product C1 C2
    * - triode mismatch
      - none after trim
      - the trim takes out the product R1 R2
-   * - total, worst case
-     - 3.0 %
-     - against 3 %
+   * - total, worst-case sum
+     - 3.2 %
+     - against 3 %; 2.8 % measured at ss_cold with +10 mV
 
 The DAC step and the meter's half LSB are the trim's own error and add to at most 1.7 %. The
-input common-mode term is larger than the 0.3 % that the plan allotted to it. It is largest at
-ff_cold, where the kept code sits at the lowest overdrive, and it was not split further into its
-causes. The transistor trim of the
-last sign-off run kept f0 between 0.985 and 1.004 MHz at the four corners, and the rows with the
-input common mode 10 mV off kept it between 0.984 and 1.012 MHz.
+input common-mode term is larger than the 0.3 % that the plan allotted to it. It is largest at the
+cold corners and it was not split further into its causes. The three terms do not reach their
+worst together: at ss_cold the kept code sits 1.3 % high and the input common mode 10 mV high adds
+1.47 %, which gives 1.028 MHz against the 1.03 MHz limit. The transistor trim of the last sign-off
+run kept f0 between 0.997 and 1.013 MHz at the four corners, and the rows with the input common
+mode 10 mV off kept it between 0.997 and 1.028 MHz.
 
 The model shows how far the circuit stands from the ideal equations before trim. At tt, the lag of
 the X followers and Z copies raises f0 by about 20 % against a lagless model, while the device
@@ -93,14 +94,14 @@ Q
      - 0.006 % sigma
      - model with the kit's MIM area mismatch
    * - all mismatch, 40 samples
-     - 1.13 % sigma
+     - 1.22 % sigma
      - sign-off run, row q_mismatch
 
 The systematic terms add up to about +15 % at tt, and R2 is drawn 54 % longer than R1 to take
 them back. They vary little across the corners (the lag term spans 8.4 to 12.9 %, see the table below), so the transistors keep Q between
-0.677 and 0.706 after trim.
+0.677 and 0.700 after trim.
 
-The triode pairs and the MIM units account for 0.50 % of the 1.13 % that the 40 samples show at
+The triode pairs and the MIM units account for 0.50 % of the 1.22 % that the 40 samples show at
 tt. The rest comes from terms that the model does not carry sample by sample: the gm ratio of the
 (YC, YB) and (YA, XS) pairs, the X1 against X2 common mode and the Z copy ratio of each integrator,
 which the plan budgets at 0.6, 0.5 and 0.7 % of Q. They were not measured one at a time. The

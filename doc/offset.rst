@@ -60,11 +60,17 @@ The run used the kit's mismatch coefficients, among them 10.9 mV·µm for pfet_0
 were sized with 13.9 mV·µm. With that figure the four pair groups grow by 28 %, and the total
 becomes about 4.7 mV.
 
-The 40-sample run of the offset row (``make test``, 2026-12-24, extracted core) gave a mean of
-−1.6 mV and a sigma of 4.07 mV, so mean minus three sigma is −13.8 mV against the 15 mV limit. That
-sigma agrees with the 4.36 mV of the shares within the 11 % scatter of a 40-sample estimate. The row
-is met, with 1.2 mV to spare. The next step, if the margin must grow, is larger Z common-mode sink
-units and longer Z copy and source units in the second conveyor, which carry 2.5 mV between them.
+The 40-sample run of the offset row on the final cells (``.ci/run`` on a clean clone, 2026-12-24,
+extracted core) gave a mean of -1.8 mV and a sigma of 3.6 mV, so mean minus three sigma is -12.7 mV
+against the 15 mV limit. That sigma is 17 % below the 4.36 mV of the shares, about 1.5 times
+the 11 % scatter of a 40-sample estimate. The row is met, with 2.3 mV to spare. The next step, if the margin
+must grow, is larger Z common-mode sink units and longer Z copy and source units in the second
+conveyor, which carry 2.5 mV between them.
+
+The shares were measured before the last two changes of the conveyor, the X loop's compensation
+(0.9 to 0.85 pF) and the tail units (8/14 to 11.4/20 um). The tails' share was 0.006 mV and the
+capacitor carries no DC current, so neither change moves the table by a visible amount. The shares
+were not measured again.
 
 Measured shares
 ---------------

@@ -39,3 +39,8 @@ coquad_int1 alone at ss_hot.
 A (YC, YB) pair larger than the (YA, XS) pair was also tried: the two pairs then run at different
 inversion levels, their gm ratio fell to 0.93 and the low-pass DC gain with it, so both pairs keep
 one size.
+
+The crossing runs on the final cells (make crossings, 2026-12-24) then found -3.12 dB with fast
+transistors, high passives, 85 C and 1.89 V. That case would need less capacitance again, which
+the margin at ff, 85 C, 1.89 V with low passives (56.4 degrees) does not leave room for, so it is
+listed as open.

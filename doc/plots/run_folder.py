@@ -58,9 +58,9 @@ def read_values(folder):
             raise RunError(f"{path}:{number}: {len(fields)} fields, expected {len(VALUES_HEADER)}")
         row, where, text_value, unit, netlist = fields
         value = finite(text_value, f"{path}:{number}: value")
-        if not row or netlist not in ("schematic", "extracted"):
-            raise RunError(f"{path}:{number}: no row name, or netlist {netlist!r} is neither "
-                           "schematic nor extracted")
+        if not row or netlist not in ("schematic", "extracted", "configured"):
+            raise RunError(f"{path}:{number}: no row name, or netlist {netlist!r} is not schematic, "
+                           "extracted or configured")
         try:
             corner, sample, conditions = parse_where(where)
         except RunError as error:
@@ -105,6 +105,8 @@ def netlist_mark(netlist, core):
     extracted, and such a row reads "extracted core" here."""
     if netlist == "extracted":
         return "extracted"
+    if netlist == "configured":
+        return "logic"
     return "extracted core" if core else "schematic"
 
 

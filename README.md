@@ -85,49 +85,54 @@ gives the trim procedure and interface, and doc/error_budget.rst splits the f0 a
 
 ## Results
 
-Figures from `make test` on 2026-12-24 (`signoff run` on signoff/coquad.toml and
-signoff/coquad_int1.toml), at the four corners of the locked limits (tt, ss_hot, ff_cold, ss_cold)
-and 40 fixed-seed mismatch samples at tt. "Extracted core" means that coquad_int1 was simulated
-from the netlist that Magic extracts from its layout (capacitance only), and every other block from
-its schematic with estimated wire loads; this holds for every row of the filter.
+Figures from `.ci/run` on a clean clone with an empty HOME on 2026-12-24 (`make test`: unit tests,
+`signoff run` on signoff/coquad.toml and signoff/coquad_int1.toml), at the four corners of the
+locked limits (tt, ss_hot, ff_cold, ss_cold) and 40 fixed-seed mismatch samples at tt. "Extracted
+core" means that coquad_int1 was simulated from the netlist that Magic extracts from its layout
+(capacitance only), and every other block from its schematic with estimated wire loads; this holds
+for every row of the filter. The full table is in doc/performance.rst and the datasheet.
 
 | figure | limit | value (worst) | status |
 |---|---|---|---|
-| f0 after trim | 0.97 to 1.03 MHz | 0.985 to 1.004 MHz | met, extracted core |
-| Q after trim | 0.64 to 0.78 | 0.677 to 0.706 | met, extracted core |
-| Q after trim, 40 samples | 0.64 to 0.78 | 0.674 to 0.707 | met, extracted core |
-| LP offset, mean +/- 3 sigma | 15 mV | -13.8 to 10.6 mV | met, extracted core |
-| THD at LP, 100 kHz, 200 mVpp | -46 dB | -80.6 dB (ff_cold) | met, extracted core |
-| THD stretch | -56 dB | -80.6 dB | met, stretch |
-| CMRR at 10 kHz, worst of 40 | 45 dB | 45.0 dB | met, extracted core |
+| f0 after trim | 0.97 to 1.03 MHz | 0.997 to 1.013 MHz | met, extracted core |
+| Q after trim | 0.64 to 0.78 | 0.677 to 0.700 | met, extracted core |
+| Q after trim, 40 samples | 0.64 to 0.78 | 0.670 to 0.703 | met, extracted core |
+| LP offset, mean +/- 3 sigma | 15 mV | -12.7 to 9.0 mV | met, extracted core |
+| THD at LP, 100 kHz, 200 mVpp | -46 dB | -80.4 dB (ss_cold) | met, extracted core |
+| THD stretch | -56 dB | -80.4 dB | met, stretch |
+| CMRR at 10 kHz, worst of 40 | 45 dB | 48.9 dB | met, extracted core |
 | supply current, tt | 0.7 mA | 0.602 mA | met, extracted core |
-| LP gain at 100 kHz after power-up, tt / all corners | -1 to 1 dB | -0.29 / -0.36 dB | met, extracted core |
-| LP gain at 10 MHz after power-up, tt / all corners | -25 dB | -41.1 / -35.1 dB | met, extracted core |
-| phase margin, X loops (ss_hot) | 55 deg | 63.5 deg | met, extracted core |
-| phase margin, X loops, every corner, 1.71 and 1.89 V, -40 and 85 C | 55 deg | 57.8 deg (ff, 85 C, 1.89 V) | met, extracted core |
+| LP gain at 100 kHz after power-up, tt / all corners | -1 to 1 dB | -0.28 / -0.36 dB | met, extracted core |
+| LP gain at 10 MHz after power-up, tt / all corners | -25 dB | -41.0 / -35.0 dB | met, extracted core |
+| phase margin, X loops (ss_hot) | 55 deg | 62.4 deg | met, extracted core |
+| phase margin, X loops, every corner, 1.71 and 1.89 V, -40 and 85 C | 55 deg | 56.4 deg (ff, 85 C, 1.89 V) | met, extracted core |
 | phase margin, CM loops (ss_hot) | 55 deg | 74.1 deg | met, extracted core |
 | phase margin, output buffers (ss_hot) | 55 deg | 60.7 deg | met, extracted core |
-| phase margin, coquad_int1 X loops alone (ss_hot) | 55 deg | 63.2 deg | met, extracted |
+| phase margin, coquad_int1 X loops alone (ss_hot) | 55 deg | 62.0 deg | met, extracted |
 | f0 range at tt (stretch) | 0.7 and 1.4 MHz | 0.044 to 2.06 MHz | met, stretch |
-| f0 with input common mode -10 / +10 mV | 0.97 to 1.03 MHz | 0.984 / 1.012 MHz | met, extracted core |
-| Q with input common mode -10 / +10 mV | 0.64 to 0.78 | 0.680 / 0.677 | met, extracted core |
-| HP gain at 10 MHz into 2 pF | -3 to 1 dB | -2.84 dB (ss_hot) | met, extracted core |
-| HP phase at 10 MHz | -135 to 45 deg | -125.9 deg (ss_hot) | met, extracted core |
+| f0 with input common mode -10 / +10 mV | 0.97 to 1.03 MHz | 0.997 / 1.028 MHz | met, extracted core |
+| Q with input common mode -10 / +10 mV | 0.64 to 0.78 | 0.680 / 0.676 | met, extracted core |
+| HP gain at 10 MHz into 2 pF | -3 to 1 dB | -2.41 dB (ss_hot) | met, extracted core |
+| HP gain at 10 MHz, 85 C and 1.89 V | -3 to 1 dB | -2.29 dB (ss_hot) | met, extracted core |
+| HP phase at 10 MHz | -135 to 45 deg | -123.4 deg (ss_hot) | met, extracted core |
+| model f0 against transistors, three codes | 2 % | 0.81 % (ff_cold) | met, model against extracted core |
+| trim logic bench failures | 0 | 0 | met, RTL and Yosys netlist |
+| setup / hold slack, slow and fast, 5 % derate | 0 ns | 12.6 / 0.18 ns | met, routed trim logic |
+| routing and design-rule violations | 0 | 0 | met, routed trim logic |
 | coquad_int1 DRC, LVS | 0 errors, match | 0 errors, match | met |
-| model f0 against transistors | 2 % | not built | pending |
-| trim logic bench, slack, routing | 0 | not built | pending |
+| planted faults (feedback sign, buffer tail width, trim compare, layout gate) | caught | 4 of 4 | met |
 
-Several rows are met with little margin: the offset (13.8 mV against 15 mV), the worst CMRR sample
-(45.0 dB), the high-pass gain at 10 MHz at ss_hot and the X margin at fast and hot. The offset and
-CMRR are judged on one fixed set of 40 samples, so their figures move whenever the device list
-changes. The measured offset shares are in doc/offset.rst, and the crossings of the operating
-range in doc/crossings.rst.
+Several rows are met with little margin: f0 with the input common mode 10 mV high at ss_cold
+(1.028 MHz against 1.03 MHz), the X margin at fast and hot (56.4 degrees) and the offset (12.7 mV
+against 15 mV). The offset and CMRR are judged on one fixed set of 40 samples, and the extraction
+order of coquad_int1 assigns the draws to its devices, so their figures move whenever the layout
+changes. The measured offset shares are in doc/offset.rst, the crossings of the operating range in
+doc/crossings.rst and the error budget of f0 and Q in doc/error_budget.rst.
 
-signoff/coquad.toml ends in `SIGNOFF OPEN`: every row that fails is on the pending list, so the
-filter is not signed off. signoff/coquad_int1.toml ends in `SIGNOFF PASS`. Every open item is
-listed in `signoff/pending` with its reason, and `.ci/run` prints that list and its wall time.
-`make test` took 14 min 42 s of wall time on 8 cores. `.ci/run` on a clean clone with an empty HOME
-gave the same figures in 15 min 12 s (2026-12-24, with other jobs sharing the 8 cores).
+Both configurations end in `SIGNOFF PASS`. signoff/pending holds one item outside CI: at the crossing
+of fast transistors with high passives, 85 C and 1.89 V (`make crossings`), the high-pass gain at
+10 MHz is -3.12 dB against the -3 dB of row function_hp_hot (doc/crossings.rst). `.ci/run` took 19 min
+27 s of wall time on 8 cores (2026-12-24, with the crossing runs sharing the machine).
 
 ## Use
 
