@@ -11,13 +11,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
-from model_bench import TARGET_HZ, nearest_code, run_model  # noqa: E402
-from model_blocks import BlockError  # noqa: E402
+from model_bench import (GRID_POINTS, GRID_START_V, GRID_STEP_V, TARGET_HZ, nearest_code,  # noqa: E402
+                         read_parameters, run_model, write_parameters)
+from model_blocks import BlockError, table_conductance  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ff_cold", "ss_cold")
-GRID_START_V = 0.95
-GRID_STEP_V = 0.01
-GRID_POINTS = 71
 
 # threshold and MIM matching, from $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_global.spice
 NFET_LVT_VT_V_UM = 5.456e-3
@@ -38,18 +36,6 @@ IDEAL = {
 }
 
 
-def read_parameters(path):
-    parameters = {}
-    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
-        words = line.split()
-        if len(words) != 2:
-            raise BlockError(f"{path}:{number}: not a name and a number")
-        parameters[words[0]] = float(words[1])
-    if "c1_mim_f" not in parameters or "g1_s_00" not in parameters:
-        raise BlockError(f"{path}: not a model parameter file")
-    return parameters
-
-
 def integrator_devices(index):
     """Width and length (um) of one triode half, and the MIM units on one side, of integrator 1 or 2."""
     text = (ROOT / "cells" / f"coquad_int{index}.spice").read_text()
@@ -61,12 +47,11 @@ def integrator_devices(index):
 
 
 def log_slope(parameters, table, vg):
-    """d ln G / d VG (1/V) of a triode table at a gate voltage."""
-    position = (vg - GRID_START_V) / GRID_STEP_V
-    index = min(max(int(position), 0), GRID_POINTS - 2)
-    low = parameters[f"{table}_s_{index:02d}"]
-    high = parameters[f"{table}_s_{index + 1:02d}"]
-    return math.log(high / low) / GRID_STEP_V
+    """d ln G / d VG (1/V) of a triode table at a gate voltage, from the model's own interpolation."""
+    values = [parameters[f"{table}_s_{index:02d}"] for index in range(GRID_POINTS)]
+    step = GRID_STEP_V / 100
+    low, high = (table_conductance(values, GRID_START_V, GRID_STEP_V, vg + delta) for delta in (-step, step))
+    return math.log(high / low) / (2 * step)
 
 
 class Model:
@@ -79,7 +64,7 @@ class Model:
         folder = self.work / f"run{self.runs}"
         folder.mkdir()
         path = folder / "params.txt"
-        path.write_text("".join(f"{name} {value:.12e}\n" for name, value in parameters.items()))
+        write_parameters(path, parameters)
         return run_model(folder, path)
 
 

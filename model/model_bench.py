@@ -325,6 +325,20 @@ def write_parameters(path, parameters):
     path.write_text("".join(f"{name} {value:.9e}\n" for name, value in parameters.items()))
 
 
+def read_parameters(path):
+    """{name: value} of a parameter file as write_parameters writes it."""
+    parameters = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        words = line.split()
+        if len(words) != 2:
+            raise BlockError(f"{path}:{number}: not a name and a number")
+        try:
+            parameters[words[0]] = float(words[1])
+        except ValueError:
+            raise BlockError(f"{path}:{number}: {words[1]!r} is not a number") from None
+    return parameters
+
+
 def run_model(folder, parameters_path):
     binary = folder / "coquad_model.vvp"
     compiled = subprocess.run(["iverilog", "-g2012", "-o", str(binary)] + [str(source) for source in MODEL_SOURCES],

@@ -5,19 +5,14 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+
+from model_bench import GRID_POINTS, read_parameters  # noqa: E402
+from model_blocks import BlockError  # noqa: E402
+
 MODEL = ROOT / "model" / "coquad_model.sv"
-ARRAYS = (("dac_vg_v", "dac_vg_", 64), ("g1_s", "g1_s_", 71), ("g2_s", "g2_s_", 71))
+ARRAYS = (("dac_vg_v", "dac_vg_", 64), ("g1_s", "g1_s_", GRID_POINTS), ("g2_s", "g2_s_", GRID_POINTS))
 PER_LINE = 6
-
-
-def read_parameters(path):
-    parameters = {}
-    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
-        words = line.split()
-        if len(words) != 2:
-            sys.exit(f"set_defaults: {path}:{number}: not a name and a number")
-        parameters[words[0]] = float(words[1])
-    return parameters
 
 
 def array_text(parameters, prefix, count):
@@ -32,7 +27,10 @@ def main():
     parser.add_argument("--run", required=True, help="the run that measured them, for the model's comment")
     args = parser.parse_args()
 
-    parameters = read_parameters(args.parameters)
+    try:
+        parameters = read_parameters(args.parameters)
+    except (BlockError, OSError) as error:
+        sys.exit(f"set_defaults: {error}")
     text = MODEL.read_text()
     placed = set()
 
