@@ -75,8 +75,8 @@ gives the trim procedure and interface, and doc/error_budget.rst splits the f0 a
 |---|---|---|
 | VDD, VSS | supply | 1.71 to 1.89 V |
 | INP, INN | input | differential input, common mode VCM within 10 mV |
-| HPP, HPN | output | high-pass, ideally unity gain at high frequency (1.2 to 1.3 at its peak near 2 to 3 MHz) |
-| BPP, BPN | output | band-pass, ideally unity gain at f0 (1.17 to 1.33 after trim) |
+| HPP, HPN | output | high-pass, ideally unity gain at high frequency (1.19 to 1.31 at its peak near 2.1 to 2.8 MHz after trim, extracted core, final run of Results) |
+| BPP, BPN | output | band-pass, ideally unity gain at f0 (1.17 to 1.31 at its peak after trim, extracted core, final run of Results) |
 | LPP, LPN | output | low-pass, unity gain at DC |
 | VREF | input | 1.6 V reference for the DAC string, about 9 uA |
 | IBIAS | input | 10 uA bias current into the pin |
