@@ -131,9 +131,9 @@ doc/crossings.rst and the error budget of f0 and Q in doc/error_budget.rst.
 
 Both configurations end in `SIGNOFF PASS`. signoff/pending holds one item outside CI: at the crossing
 of fast transistors with high passives, 85 C and 1.89 V (`make crossings`), the high-pass gain at
-10 MHz is -3.12 dB against the -3 dB of row function_hp_hot (doc/crossings.rst). `.ci/run` took 18 min
-12 s of wall time on 8 cores (2026-12-24, clean clone, no other jobs), with the same figures as the
-run that the tables name.
+10 MHz is -3.12 dB against the -3 dB of row function_hp_hot (doc/crossings.rst). Two `.ci/run`s on
+clean clones with no other jobs (2026-12-24) took 18 min 12 s and 25 min 1 s of wall time on 8
+cores, with the same figures as the run that the tables name.
 
 ## Use
 
