@@ -31,7 +31,7 @@ test: unit signoff
 PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: layout layout-plot
+.PHONY: layout layout-plot mim-unit
 
 layout: build/layout/coquad_int1.gds
 
@@ -69,3 +69,10 @@ include model/model.mk rtl/logic.mk doc/plots/plots.mk
 
 clean:
 	rm -rf build
+
+# one c1 unit extracted alone, for the capacitance that Magic adds between its plates
+mim-unit:
+	rm -rf build/mim_unit
+	mkdir -p build/mim_unit
+	cd build/mim_unit && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/mim_unit.tcl </dev/null >magic.log
+	grep -E '^(X|C)' build/mim_unit/mim_unit.spice
