@@ -429,8 +429,9 @@ bank xta pfet_01v8_lvt 12 2 3.4 30.0 $follow_y [list $cm_pair] {A {xcx_cmd XP xc
 bank xtb pfet_01v8_lvt 12 2 3.4 210.0 $follow_y [list $cm_pair] {A {xcx_cmd XN xcx_tb} B {XCMO VCM xcx_tb}} \
     [list XN 189.8 xcx_tb 206.6 xcx_cmd 218.5 XCMO 201.5 VCM 198.1] dummy xcx_tb ring xcx_tb order {xcx_cmd xcx_tb XCMO}
 
-# copy mirrors, a and c the diodes, b and d the copies onto ZP and ZN
-bank cp nfet_01v8 2 8 9.2 $center $copies_y {DaccaD DbddbD DcaacD DdbbdD} {
+# copy mirrors, a and c the diodes, b and d the copies onto ZP and ZN. Each diode shares its rows with its
+# own copy, one outside and one inside, so the four groups have one centroid.
+bank cp nfet_01v8 2 8 9.2 $center $copies_y {DabbaD DcddcD DdccdD DbaabD} {
     a {sp sp VSS} b {ZP sp VSS} c {sn sn VSS} d {ZN sn VSS}
 } [list VSS $x_vss sp 102.0 sn 138.0 ZP $zp_x ZN $zn_x] order {sp ZP VSS sn ZN} gates {sp top sn bottom}
 
@@ -503,8 +504,9 @@ foreach name {icp iap ian icn} x $wells tail {tcp tap tan tcn} units {
     }
 }
 
-# tails in the vdd well, tap against tan and tcp against tcn, then the tail reference
-bank tail pfet_01v8 11.4 20 21.4 $center $tail_y {DANNAANNAD DNAANNAAND DCMMCCMMCD DMCCMMCCMD DUUUUUUUUD} {
+# tails in the vdd well around the reference row. Each tail has two units in each of the other rows, at a
+# different distance from the middle in each, so all four tails and the reference have one centroid.
+bank tail pfet_01v8 11.4 20 21.4 $center $tail_y {DANCMMCNAD DCMANNAMCD DUUUUUUUUD DNAMCCMAND DMCNAANCMD} {
     A {tap vbt VDD} N {tan vbt VDD} C {tcp vbt VDD} M {tcn vbt VDD} U {uref vbt VDD}
 } [list VDD $vdd_edge tcp [lindex $wells 0] tap [lindex $wells 1] tan [lindex $wells 2] tcn [lindex $wells 3] \
     uref 122.0 vbt 113.5] dummy VDD tap ntap well 1 order {tap tcp uref VDD tan tcn}
