@@ -185,12 +185,13 @@ was checked against the kit's model files before the plan changed again.
      - pm_x, pm_cm, int1_pm_x; unit tests of the differential loop gain on a known network,
        which fail on a reversed probe, a one-sided drive and a formula off by 2
    * - 16
-     - The plan took 11 mV um for pfet_01v8_lvt, the kit's mismatch file gives 13.9 mV um, and the
-       first-cut copy chain used 8 um2 lvt devices.
+     - The plan took 11 mV um for pfet_01v8_lvt, the binned models' mismatch corner gives 13.9 mV um,
+       and the first-cut copy chain used 8 um2 lvt devices.
      - major
-     - Sizes use the kit's coefficients. The simulated models carry 10.9 mV um for the lvt pmos,
-       so the shares table gives both. The copy chain could not move to pfet_01v8 for lack of
-       headroom and is folded onto nfet_01v8 instead (see the note on the copy chain).
+     - Sizes use the coefficients of the continuous models that every simulation loads, 10.89 mV um
+       for the lvt pmos; the 13.9 mV um of the binned corner is not simulated. The copy chain
+       could not move to pfet_01v8 for lack of headroom and is folded onto nfet_01v8 instead
+       (see the note on the copy chain).
      - offset (40 samples); the table of offset shares
    * - 17
      - The random Q shares added to 1.9 %, not 1.5 %, and 8/4 um tails gave 1.2 % per tail.

@@ -56,9 +56,11 @@ into the LP node through R2, which is 1.54 times longer than R1. The bias mirror
 DAC and the triode resistors contribute nothing to the differential offset, as expected for
 common-mode devices.
 
-The run used the kit's mismatch coefficients, among them 10.9 mV·µm for pfet_01v8_lvt. The pairs
-were sized with 13.9 mV·µm. With that figure the four pair groups grow by 28 %, and the total
-becomes about 4.7 mV.
+The run used the mismatch of the kit's continuous models, the library that every simulation of
+the sign-off loads. It gives pfet_01v8_lvt a threshold coefficient of 10.89 mV·µm
+(``sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt``, divided by the root of the gate area). The 13.89
+mV·µm that the pairs were first sized with is the ``vth0_slope`` of the binned models' mismatch
+corner, which the sign-off does not load, so the 4.36 mV total stands as measured.
 
 The 40-sample run of the offset row on the final cells (``.ci/run`` on a clean clone, 2026-12-24,
 extracted core) gave a mean of -1.8 mV and a sigma of 3.6 mV, so mean minus three sigma is -12.7 mV

@@ -22,7 +22,7 @@ Fix
 The copy is folded onto nfet_01v8. A pmos source feeds the follower drain node with the class-A
 sink current plus 5 uA, an nmos diode takes the difference, and an equal nmos copy pulls the same
 from Z while a pmos source restores the standing 5 uA there. The follower's signal current reaches
-Z with the same sign as before. The nmos coefficient is 3.4 mV um against 10.9 (simulated) or 13.9
-(kit mismatch file) for the lvt pmos, and the diode sits near 0.7 V, where the follower keeps 0.2 V.
+Z with the same sign as before. The nmos coefficient is 3.4 mV um against 10.9 for the lvt pmos (both from
+the continuous models that are simulated), and the diode sits near 0.7 V, where the follower keeps 0.2 V.
 Four copy units of 2/8 um a device gave the best trade: their lag raises Q by about 5 %, which the
 R2/R1 ratio takes back.
