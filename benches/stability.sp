@@ -70,6 +70,14 @@ clbpn bpn 0 2p
 cllpp lpp 0 2p
 cllpn lpn 0 2p
 
+* Start the operating point on the loop nodes. Without these the DC solution failed at tt, -40 C,
+* 1.89 V and ngspice fell back to a transient operating point for every second AC run.
+* Every X, Z and output node sits at the input common mode, the CMFB diode gates near 0.78 V.
+.nodeset v(x1p)={vicm} v(x1n)={vicm} v(x2p)={vicm} v(x2n)={vicm}
+.nodeset v(z1p)={vicm} v(z1n)={vicm} v(z2p)={vicm} v(z2n)={vicm}
+.nodeset v(hpp)={vicm} v(hpn)={vicm} v(bpp)={vicm} v(bpn)={vicm} v(lpp)={vicm} v(lpn)={vicm}
+.nodeset v(xcm1)=0.78 v(xcm2)=0.78 v(cm1)=0.78 v(cm2)=0.78
+
 .control
 set num_threads=1
 set wr_singlescale
