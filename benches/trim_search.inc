@@ -70,36 +70,37 @@ while $step < 9
     end
     if $step > 5
       * both neighbours are kept for the fit, which makes the final choice
-      set fnominal = trim_low.txt
-      set fcmlow = trim_low_cm_low.txt
-      set fcmhigh = trim_low_cm_high.txt
+      set side = low
       if $step = 7
-        set fnominal = trim_high.txt
-        set fcmlow = trim_high_cm_low.txt
-        set fcmhigh = trim_high_cm_high.txt
+        set side = high
       end
       let in = v(sp)-v(sn)
       let lp = v(lpp)-v(lpn)
       let bp = v(bpp)-v(bpn)
       let hp = v(hpp)-v(hpn)
-      wrdata $fnominal in lp bp hp
+      wrdata trim_{$side}.txt in lp bp hp
       if $cm_check = 1
-        let volts = $vicm_dc - 0.01
-        alter vsp dc = volts
-        alter vsn dc = volts
-        ac dec 40 10k 20meg
-        let in = v(sp)-v(sn)
-        let lp = v(lpp)-v(lpn)
-        let bp = v(bpp)-v(bpn)
-        wrdata $fcmlow in lp bp
-        let volts = $vicm_dc + 0.01
-        alter vsp dc = volts
-        alter vsn dc = volts
-        ac dec 40 10k 20meg
-        let in = v(sp)-v(sn)
-        let lp = v(lpp)-v(lpn)
-        let bp = v(bpp)-v(bpn)
-        wrdata $fcmhigh in lp bp
+        * the input common mode 10 mV and 50 mV off VCM either way (mV), into trim_SIDE_LABEL.txt
+        foreach shift -10 10 -50 50
+          set label = cm_low
+          if $shift = 10
+            set label = cm_high
+          end
+          if $shift = -50
+            set label = cm50_low
+          end
+          if $shift = 50
+            set label = cm50_high
+          end
+          let volts = $vicm_dc + $shift / 1000
+          alter vsp dc = volts
+          alter vsn dc = volts
+          ac dec 40 10k 20meg
+          let in = v(sp)-v(sn)
+          let lp = v(lpp)-v(lpn)
+          let bp = v(bpp)-v(bpn)
+          wrdata trim_{$side}_{$label}.txt in lp bp
+        end
         let volts = $vicm_dc
         alter vsp dc = volts
         alter vsn dc = volts

@@ -10,12 +10,12 @@ from coquad_measure.trim import Candidate, fit_file, nearer, read_codes
 from test_measure import biquad, record, run_cli, temporary_file, temporary_folder
 
 
-def write_ac(path, f, f0, q, hp=True):
+def write_ac(path, f, f0, q, hp=True, gain=1.0):
     lp, bp, high = biquad(f, f0, q)
     reference = 0.5 * np.ones(len(f))
-    columns = {"in": reference, "lp": 0.5 * lp, "bp": 0.5 * bp}
+    columns = {"in": reference, "lp": 0.5 * gain * lp, "bp": 0.5 * gain * bp}
     if hp:
-        columns["hp"] = 0.5 * high
+        columns["hp"] = 0.5 * gain * high
     names = ["frequency"]
     values = [f]
     for name, vector in columns.items():
@@ -69,6 +69,8 @@ class TrimCommand(unittest.TestCase):
         for side, f0 in (("low", f0_low), ("high", f0_high)):
             write_ac(path / f"trim_{side}_cm_low.txt", self.f, f0 * 1.02, 0.69, hp=False)
             write_ac(path / f"trim_{side}_cm_high.txt", self.f, f0 * 0.98, 0.73, hp=False)
+            write_ac(path / f"trim_{side}_cm50_low.txt", self.f, f0 * 1.10, 0.65, hp=False, gain=0.86)
+            write_ac(path / f"trim_{side}_cm50_high.txt", self.f, f0 * 1.14, 0.66, hp=False, gain=1.05)
         return path
 
     def test_keeps_nearer(self):
@@ -80,6 +82,11 @@ class TrimCommand(unittest.TestCase):
         self.assertAlmostEqual(figures["trim_error_pct"], 1.0, delta=0.01)
         self.assertAlmostEqual(figures["cm_low_f0_mhz"], 1.0302, delta=1e-4)
         self.assertAlmostEqual(figures["cm_high_q"], 0.73, delta=1e-4)
+        self.assertAlmostEqual(figures["cm50_low_f0_mhz"], 1.111, delta=1e-4)
+        self.assertAlmostEqual(figures["cm50_high_q"], 0.66, delta=1e-4)
+        for shift, f0, q, gain in (("cm50_low", 1.111e6, 0.65, 0.86), ("cm50_high", 1.1514e6, 0.66, 1.05)):
+            lp, _, _ = biquad(np.array([1e5]), f0, q)
+            self.assertAlmostEqual(figures[f"{shift}_lp_db"], 20 * np.log10(gain * abs(lp[0])), delta=0.01)
 
         result, figures = run_cli("trim", self.folder(0.995e6, 1.03e6))
         self.assertEqual(figures["code"], 30)
@@ -92,6 +99,15 @@ class TrimCommand(unittest.TestCase):
         result, _ = run_cli("trim", path)
         self.assertNotEqual(result.returncode, 0)
         self.assertIn("trim_high.txt", result.stderr)
+
+    def test_missing_common_mode_file(self):
+        for name in ("trim_high_cm50_low.txt", "trim_high_cm50_high.txt"):
+            with self.subTest(name=name):
+                path = self.folder(0.97e6, 1.01e6)
+                (path / name).unlink()
+                result, _ = run_cli("trim", path, "--common-mode")
+                self.assertEqual(result.returncode, 1)
+                self.assertIn(name, result.stderr)
 
     def test_fit_file(self):
         path = self.folder(0.97e6, 1.01e6)

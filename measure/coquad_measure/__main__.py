@@ -4,11 +4,13 @@ from pathlib import Path
 
 import numpy as np
 
+from .blocker import blocker
 from .errors import MeasureError
 from .loop import differential_loop_gain, loop_gain, phase_margin
+from .noise import density_at, integrated, ladder_point, largest_clean_input, thermal_ratio
 from .response import fit_biquad
 from .spectrum import thd, tone
-from .trim import SIDES, fit_file, keep, read_codes
+from .trim import SIDES, coded_records, fit_file, gain_db_at, keep, read_codes
 from .wrdata import read_wrdata
 
 LOOP_VECTORS = ("vd1", "vs1", "vd2", "vs2", "iv2")
@@ -55,16 +57,7 @@ def run_trim_thd(args):
     folder = Path(args.folder)
     side, kept = keep(folder, args.target)
 
-    # both records must exist and carry their own code, whichever is kept
-    records = {}
-    for name, code in zip(SIDES, read_codes(folder / "trim_codes.txt")):
-        table = read_wrdata(folder / f"thd_{name}.txt")
-        recorded = table["code"]
-        if np.any(np.abs(recorded - code) > 1e-6):
-            raise MeasureError(f"{table.path}: recorded at code {recorded[0]:g}, trim_codes.txt gives {code}")
-        records[name] = table
-
-    table = records[side]
+    table = coded_records(folder, "thd")[side]
     thd_db, _ = thd(table.scale, output(table, args), args.freq, args.periods)
     show("code", kept.code)
     show(args.name, thd_db)
@@ -116,6 +109,74 @@ def run_trim(args):
             moved = fit_file(folder / f"trim_{side}_{shift}.txt", best.code)
             show(f"{shift}_f0_mhz", moved.f0 / 1e6)
             show(f"{shift}_q", moved.q)
+        # 50 mV off VCM, with the low-pass gain in the pass band
+        for shift in ("cm50_low", "cm50_high"):
+            path = folder / f"trim_{side}_{shift}.txt"
+            moved = fit_file(path, best.code)
+            show(f"{shift}_f0_mhz", moved.f0 / 1e6)
+            show(f"{shift}_q", moved.q)
+            show(f"{shift}_lp_db", gain_db_at(path, args.passband))
+
+
+def run_blocker(args):
+    folder = Path(args.folder)
+    side, kept = keep(folder, args.target)
+    loud = coded_records(folder, "blocker")[side]
+    quiet = coded_records(folder, "alone")[side]
+    figures = blocker(loud, quiet, args.tone, args.blocker, args.periods)
+    show("code", kept.code)
+    show("lp_gain_db", figures.lp_gain_db)
+    show("lp_alone_db", figures.lp_alone_db)
+    show("lp_shift_db", figures.lp_shift_db)
+    show("hp_thd_db", figures.hp_thd_db)
+    show("hp_blocker_gain_db", figures.hp_blocker_gain_db)
+
+
+def ladder_records(folder, side, code):
+    """The transient records ladder_SIDE_K.txt of one side, each at its side's code."""
+    paths = sorted(folder.glob(f"ladder_{side}_*.txt"))
+    if not paths:
+        raise MeasureError(f"{folder}: no ladder_{side}_*.txt record")
+    tables = []
+    for path in paths:
+        table = read_wrdata(path)
+        recorded = table["code"]
+        if np.any(np.abs(recorded - code) > 1e-6):
+            raise MeasureError(f"{table.path}: recorded at code {recorded[0]:g}, trim_codes.txt gives {code}")
+        tables.append(table)
+    return tables
+
+
+def frequency_name(freq):
+    return f"{freq / 1e6:g}mhz" if freq >= 1e6 else f"{freq / 1e3:g}khz"
+
+
+def run_noise(args):
+    folder = Path(args.folder)
+    side, kept = keep(folder, args.target)
+    table = coded_records(folder, "noise")[side]
+    density = table["onoise"]
+    if density.dtype.kind == "c":
+        raise MeasureError(f"{table.path}: onoise is complex, a noise density is real")
+    total = integrated(table.scale, density, args.low, args.high)
+
+    ladders = {name: ladder_records(folder, name, code) for name, code in zip(SIDES, read_codes(folder / "trim_codes.txt"))}
+    points = [ladder_point(record, args.freq, args.periods) for record in ladders[side]]
+    clean = largest_clean_input(points, 20 * np.log10(args.thd_limit_pct / 100), args.cap_vpp / 2)
+
+    vcm = read_wrdata(folder / "vcm_noise.txt")
+    ratio, impedance = thermal_ratio(float(vcm["onoise"][0]), float(vcm["inoise"][0]), args.temp)
+
+    show("code", kept.code)
+    show("noise_uv", total * 1e6)
+    for freq in args.density:
+        show(f"density_{frequency_name(freq)}_nv", density_at(table.scale, density, freq) * 1e9)
+    show("clean_input_vpp", 2 * clean)
+    show("dynamic_range_db", 20 * np.log10(clean / np.sqrt(2) / total))
+    show("vcm_noise_nv", vcm["onoise"][0] * 1e9)
+    show("vcm_impedance_kohm", impedance / 1e3)
+    show("vcm_thermal_ratio", ratio)
+    show("dac_resistor_nv", vcm["resistor"][0] * 1e9)
 
 
 def add_distortion_options(command):
@@ -169,7 +230,29 @@ def main(argv=None):
     trim.add_argument("folder", help="run folder with trim_codes.txt, trim_low.txt and trim_high.txt")
     trim.add_argument("--target", type=float, default=1e6, help="f0 target (Hz)")
     trim.add_argument("--common-mode", action="store_true", help="also fit the runs with the input common mode moved")
+    trim.add_argument("--passband", type=float, default=1e5, help="frequency of the low-pass gain of the 50 mV runs (Hz)")
     trim.set_defaults(run=run_trim)
+
+    block = commands.add_parser("blocker", help="low-pass gain change of a tone under a blocker, blocker THD at high-pass, at the kept code")
+    block.add_argument("folder", help="run folder of the trim files and blocker_low.txt, blocker_high.txt, alone_low.txt, alone_high.txt")
+    block.add_argument("--target", type=float, default=1e6, help="f0 target (Hz)")
+    block.add_argument("--tone", type=float, required=True, help="wanted tone (Hz)")
+    block.add_argument("--blocker", type=float, required=True, help="blocker (Hz)")
+    block.add_argument("--periods", type=int, default=1, help="periods of the wanted tone measured at the end of each record")
+    block.set_defaults(run=run_blocker)
+
+    noisy = commands.add_parser("noise", help="integrated noise, densities and dynamic range at the kept code, DAC resistor noise")
+    noisy.add_argument("folder", help="run folder of the trim files, noise_low.txt, noise_high.txt, ladder_SIDE_K.txt, vcm_noise.txt")
+    noisy.add_argument("--target", type=float, default=1e6, help="f0 target (Hz)")
+    noisy.add_argument("--low", type=float, required=True, help="lower edge of the integrated noise (Hz)")
+    noisy.add_argument("--high", type=float, required=True, help="upper edge of the integrated noise (Hz)")
+    noisy.add_argument("--density", type=float, action="append", default=[], help="print the density here (Hz), repeatable")
+    noisy.add_argument("--freq", type=float, required=True, help="tone of the THD ladder (Hz)")
+    noisy.add_argument("--periods", type=int, default=1, help="periods measured at the end of each ladder record")
+    noisy.add_argument("--thd-limit-pct", type=float, default=1.0, help="THD that bounds the largest input (%%)")
+    noisy.add_argument("--cap-vpp", type=float, default=1.0, help="largest input tried, differential (Vpp)")
+    noisy.add_argument("--temp", type=float, required=True, help="temperature of the run (C), for the thermal noise of the VCM tap")
+    noisy.set_defaults(run=run_noise)
 
     trimmed = commands.add_parser("trim-thd", help="THD at the code that the trim keeps")
     trimmed.add_argument("folder", help="run folder of the trim files and thd_low.txt, thd_high.txt")

@@ -1,6 +1,8 @@
 from pathlib import Path
 from typing import NamedTuple
 
+import numpy as np
+
 from .errors import MeasureError
 from .response import fit_biquad
 from .wrdata import read_wrdata
@@ -55,3 +57,31 @@ def keep(folder, target):
     candidates = [fit_file(folder / f"trim_{side}.txt", code) for side, code in zip(SIDES, codes)]
     best = nearer(candidates, target)
     return SIDES[candidates.index(best)], best
+
+
+def coded_records(folder, stem):
+    """The records STEM_low.txt and STEM_high.txt of the run folder, by side, each checked
+    against the code that trim_codes.txt gives its side. Both must be there and carry their
+    own code, whichever side the trim keeps."""
+    folder = Path(folder)
+    records = {}
+    for side, code in zip(SIDES, read_codes(folder / "trim_codes.txt")):
+        table = read_wrdata(folder / f"{stem}_{side}.txt")
+        recorded = table["code"]
+        if np.any(np.abs(recorded - code) > 1e-6):
+            raise MeasureError(f"{table.path}: recorded at code {recorded[0]:g}, trim_codes.txt gives {code}")
+        records[side] = table
+    return records
+
+
+def gain_db_at(path, freq, name="lp"):
+    """Gain in dB of one AC response over the input at freq, interpolated in log frequency."""
+    table = read_wrdata(path)
+    f = table.scale
+    response = table[name] / table["in"]
+    if response.dtype.kind != "c":
+        raise MeasureError(f"{table.path}: {name} is real, an AC record is needed")
+    if not f[0] * (1 - 1e-9) <= freq <= f[-1] * (1 + 1e-9):
+        raise MeasureError(f"{table.path}: {freq:.4g} Hz lies outside the data, {f[0]:.4g} Hz to {f[-1]:.4g} Hz")
+    magnitude = np.maximum(np.abs(response), 1e-30)
+    return float(np.interp(np.log(freq), np.log(f), 20 * np.log10(magnitude)))

@@ -156,7 +156,8 @@ everything that failed is on the pending list. The locked limits are in `signoff
 copied unchanged, and those of the drawn first integrator in `signoff/coquad_int1.limits.toml`.
 
 The measurement code in `measure/coquad_measure` (biquad fit with a parasitic pole, THD, tone gain,
-single-ended and differential Tian loop gain and the trim choice) runs as the post step of the benches and needs Python 3 with NumPy (`requirements.txt`).
+single-ended and differential Tian loop gain, the trim choice, the blocker figures, integrated noise and
+dynamic range) runs as the post step of the benches and needs Python 3 with NumPy (`requirements.txt`).
 Every tool and package that the specification names is served on this machine, so nothing stands in
 for one.
 
