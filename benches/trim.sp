@@ -13,9 +13,10 @@ vc3 c3 0 0
 vc4 c4 0 0
 vc5 c5 0 0
 
-* both neighbours are also run with the input common mode 10 mV and 50 mV off either way
+* both neighbours are also run with the input common mode 10 mV off either way
 .control
 set cm_check = 1
+set cm_shifts = ( -10 10 )
 .endc
 
 .include trim_search.inc

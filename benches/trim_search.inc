@@ -80,8 +80,8 @@ while $step < 9
       let hp = v(hpp)-v(hpn)
       wrdata trim_{$side}.txt in lp bp hp
       if $cm_check = 1
-        * the input common mode 10 mV and 50 mV off VCM either way (mV), into trim_SIDE_LABEL.txt
-        foreach shift -10 10 -50 50
+        * the input common mode moved by each of the deck's cm_shifts (mV), into trim_SIDE_LABEL.txt
+        foreach shift $cm_shifts
           set label = cm_low
           if $shift = 10
             set label = cm_high

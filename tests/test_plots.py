@@ -209,6 +209,7 @@ class Performance(unittest.TestCase):
         self.assertEqual(limit({"min": 0.97, "max": 1.03}), "0.97 to 1.03")
         self.assertEqual(limit({"min": 45}), "at least 45")
         self.assertEqual(limit({"max": -56, "stretch": True}), "at most -56 (stretch)")
+        self.assertEqual(limit({"stretch": True}), "printed")
 
     def folder(self):
         folder = temporary_folder(self)

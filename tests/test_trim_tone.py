@@ -74,7 +74,7 @@ class TrimCommand(unittest.TestCase):
         return path
 
     def test_keeps_nearer(self):
-        result, figures = run_cli("trim", self.folder(0.97e6, 1.01e6), "--common-mode")
+        result, figures = run_cli("trim", self.folder(0.97e6, 1.01e6), "--common-mode", "--common-mode-50")
         self.assertEqual(result.returncode, 0, result.stderr)
         self.assertEqual(figures["code"], 31)
         self.assertAlmostEqual(figures["f0_mhz"], 1.01, delta=1e-4)
@@ -105,7 +105,7 @@ class TrimCommand(unittest.TestCase):
             with self.subTest(name=name):
                 path = self.folder(0.97e6, 1.01e6)
                 (path / name).unlink()
-                result, _ = run_cli("trim", path, "--common-mode")
+                result, _ = run_cli("trim", path, "--common-mode-50")
                 self.assertEqual(result.returncode, 1)
                 self.assertIn(name, result.stderr)
 

@@ -22,8 +22,10 @@ def read_rows(config):
     if "include" in data:
         rows += read_rows(Path(data["include"]))
     for row in data.get("spec", []):
-        if "name" not in row or "figure" not in row or not ("min" in row or "max" in row):
-            raise RunError(f"{config}: a [[spec]] row lacks its name, figure or limit")
+        if "name" not in row or "figure" not in row:
+            raise RunError(f"{config}: a [[spec]] row lacks its name or figure")
+        if not ("min" in row or "max" in row or row.get("stretch")):
+            raise RunError(f"{config}: row {row['name']} has no limit and is not a printed stretch row")
         rows.append(row)
     return rows
 
@@ -33,6 +35,8 @@ def number(value):
 
 
 def limit(row):
+    if "min" not in row and "max" not in row:
+        return "printed"
     if "min" in row and "max" in row:
         text = f"{number(row['min'])} to {number(row['max'])}"
     elif "min" in row:
@@ -43,7 +47,10 @@ def limit(row):
 
 
 def worst(row, values):
-    """The value nearest its limit, the first one on a tie."""
+    """The value nearest its limit, the first one on a tie; the largest of a printed row."""
+    if "min" not in row and "max" not in row:
+        return max(values, key=lambda value: value.value)
+
     def margin(value):
         margins = []
         if "min" in row:

@@ -109,6 +109,7 @@ def run_trim(args):
             moved = fit_file(folder / f"trim_{side}_{shift}.txt", best.code)
             show(f"{shift}_f0_mhz", moved.f0 / 1e6)
             show(f"{shift}_q", moved.q)
+    if args.common_mode_50:
         # 50 mV off VCM, with the low-pass gain in the pass band
         for shift in ("cm50_low", "cm50_high"):
             path = folder / f"trim_{side}_{shift}.txt"
@@ -230,6 +231,7 @@ def main(argv=None):
     trim.add_argument("folder", help="run folder with trim_codes.txt, trim_low.txt and trim_high.txt")
     trim.add_argument("--target", type=float, default=1e6, help="f0 target (Hz)")
     trim.add_argument("--common-mode", action="store_true", help="also fit the runs with the input common mode moved")
+    trim.add_argument("--common-mode-50", action="store_true", help="also fit the runs with the input common mode 50 mV off VCM")
     trim.add_argument("--passband", type=float, default=1e5, help="frequency of the low-pass gain of the 50 mV runs (Hz)")
     trim.set_defaults(run=run_trim)
 
