@@ -144,3 +144,32 @@ class Tone(unittest.TestCase):
             tone(self.t, self.signal(), 1e5, self.t[-1] - 15e-6, self.t[-1])
         with self.assertRaisesRegex(MeasureError, "outside"):
             tone(self.t, self.signal(), 1e5, self.t[-1] - 20e-6, self.t[-1] + 20e-6)
+
+
+class DriftCommand(unittest.TestCase):
+    f = np.logspace(4, np.log10(2e7), 133)
+
+    def folder(self, kept_side_f0, other_f0):
+        path = temporary_folder(self)
+        (path / "trim_codes.txt").write_text("37 38\n")
+        write_ac(path / "trim_low.txt", self.f, other_f0, 0.7)
+        write_ac(path / "trim_high.txt", self.f, kept_side_f0, 0.7)
+        for side, scale in (("low", 0.5), ("high", 1.0)):
+            for celsius, f0 in ((-40, 1.25e6), (27, 1.0e6), (85, 0.84e6)):
+                write_ac(path / f"drift_{side}_{celsius}.txt", self.f, scale * f0, 0.7, hp=False)
+        return path
+
+    def test_drift_of_the_kept_code(self):
+        result, figures = run_cli("drift", self.folder(1.004e6, 0.97e6))
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertEqual(figures["code"], 38)
+        self.assertAlmostEqual(figures["f0_m40c_mhz"], 1.25, delta=1e-4)
+        self.assertAlmostEqual(figures["f0_85c_mhz"], 0.84, delta=1e-4)
+        self.assertAlmostEqual(figures["drift_pct_per_k"], 100 * (0.84 - 1.25) / 1.0 / 125, delta=1e-4)
+
+    def test_missing_temperature(self):
+        path = self.folder(1.004e6, 0.97e6)
+        (path / "drift_high_85.txt").unlink()
+        result, _ = run_cli("drift", path)
+        self.assertEqual(result.returncode, 1)
+        self.assertIn("drift_high_85.txt", result.stderr)

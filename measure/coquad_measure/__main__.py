@@ -16,6 +16,9 @@ from .wrdata import read_wrdata
 LOOP_VECTORS = ("vd1", "vs1", "vd2", "vs2", "iv2")
 
 
+DRIFT_TEMPERATURES = (-40, 27, 85)
+
+
 def show(name, value):
     print(f"{name} = {value:.6g}")
 
@@ -117,6 +120,19 @@ def run_trim(args):
             show(f"{shift}_f0_mhz", moved.f0 / 1e6)
             show(f"{shift}_q", moved.q)
             show(f"{shift}_lp_db", gain_db_at(path, args.passband))
+
+
+def run_drift(args):
+    folder = Path(args.folder)
+    side, kept = keep(folder, args.target)
+    show("code", kept.code)
+    f0 = {}
+    for celsius in DRIFT_TEMPERATURES:
+        f0[celsius] = fit_file(folder / f"drift_{side}_{celsius}.txt", kept.code).f0
+        show(f"f0_{celsius}c_mhz".replace("-", "m"), f0[celsius] / 1e6)
+    cold, room, hot = (f0[celsius] for celsius in DRIFT_TEMPERATURES)
+    span = DRIFT_TEMPERATURES[-1] - DRIFT_TEMPERATURES[0]
+    show("drift_pct_per_k", 100 * (hot - cold) / room / span)
 
 
 def run_blocker(args):
@@ -242,6 +258,11 @@ def main(argv=None):
     block.add_argument("--blocker", type=float, required=True, help="blocker (Hz)")
     block.add_argument("--periods", type=int, default=1, help="periods of the wanted tone measured at the end of each record")
     block.set_defaults(run=run_blocker)
+
+    drift = commands.add_parser("drift", help="f0 of the kept code at -40, 27 and 85 C, and its drift")
+    drift.add_argument("folder", help="run folder of the trim files and drift_SIDE_CELSIUS.txt")
+    drift.add_argument("--target", type=float, default=1e6, help="f0 target (Hz)")
+    drift.set_defaults(run=run_drift)
 
     noisy = commands.add_parser("noise", help="integrated noise, densities and dynamic range at the kept code, DAC resistor noise")
     noisy.add_argument("folder", help="run folder of the trim files, noise_low.txt, noise_high.txt, ladder_SIDE_K.txt, vcm_noise.txt")
