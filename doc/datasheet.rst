@@ -176,6 +176,12 @@ Operating conditions
 VREF and IBIAS were verified at their typical values only. The filter was verified with each input
 driven through 1 kOhm and each output loaded with 2 pF, which stands for the next stage.
 
+The input common-mode window is VCM +/- 10 mV. Outside it the (YA, XS) input pairs of the first
+conveyor, which compare the input with the X common mode held at VCM, lose gm in weak inversion and
+move f0. At 50 mV below and above VCM the trimmed f0 was 1.101 and 1.143 MHz at tt and the LP gain
+at 100 kHz fell by 1.33 and 1.30 dB (trim_cm50 bench, signoff sim at tt, 2026-12-24). The rows for
++/- 50 mV are not met and are listed as open.
+
 Power-up
 ~~~~~~~~
 
@@ -199,9 +205,11 @@ current of 9 uA at typical this is about 38 kOhm, and from the VREF current over
 45 kOhm. The node also carries a 0.5 pF MIM capacitor, about 1 pF of gates inside the filter and an
 estimated 60 fF of wiring. Inside the filter VCM drives only gates.
 
-A DC load of 0.26 uA moves VCM by 10 mV, which is the whole input common-mode window. The driver of
-INP and INN must therefore take VCM into a gate (for example the reference input of its common-mode
-feedback) and draw no DC current from it.
+The vcm_load testbench draws a DC current from the pin at code 32 and measures the shift. VCM moves
+by 38.2 mV per uA drawn, and 0.262 uA moves it by 10 mV, the whole input common-mode window
+(signoff sim at tt, 2026-12-24). The string's resistor values give the same 38.2 kOhm. The load
+limit of the pin is therefore 0.26 uA DC at typical. The driver of INP and INN must take VCM into a
+gate (for example the reference input of its common-mode feedback) and draw no DC current from it.
 
 Trim
 ----
@@ -294,6 +302,16 @@ on the RTL and on a generic Yosys netlist and fails on any unknown output. coqua
 the stock OpenROAD flow for sky130hd (``sh flow/run_flow.sh``) with its slow (ss, 100 C, 1.60 V)
 and fast (ff, -40 C, 1.95 V) libraries and a 5 % derate.
 
+Temperature and re-trim
+~~~~~~~~~~~~~~~~~~~~~~~
+
+A kept code holds f0 only at the temperature of its trim, because the triode conductance falls as
+the die warms. The drift testbench trims at 27 C and runs the kept code (38) at -40, 27 and 85 C,
+where f0 was 1.272, 0.998 and 0.838 MHz at tt. That is -0.35 %/K over the range on average, -0.41
+%/K below 27 C and -0.28 %/K above (drift bench, signoff sim at tt, 2026-12-24). The trim leaves up
+to 1.6 % of the 3 % window, so the code must be trimmed again whenever the die temperature has moved
+by more than 3 K since the last trim.
+
 Tuning range and step
 ~~~~~~~~~~~~~~~~~~~~~
 
@@ -365,6 +383,29 @@ peaks at 1.19 to 1.31 between 2.1 and 2.8 MHz and falls off above about 5 MHz, w
 of the X1 loop and of the output buffer limits it. With fast transistors, high passives, 85 C and 1.89 V, a
 combination outside the four corners, the high-pass gain at 10 MHz was -3.12 dB in a crossing run
 (make crossings, 2026-12-24).
+
+Blockers above f0
+~~~~~~~~~~~~~~~~~
+
+The blocker testbench adds an 800 mVpp differential tone at 3 MHz to a 100 mVpp tone at 100 kHz,
+at the trimmed code. The filter does not yet carry such a blocker. Each X output of the conveyors
+can deliver only 5 uA more than its standing current into the triode resistor before its Z copy
+cuts off, and above f0 the high-pass node follows the input, so a blocker larger than about
+0.45 Vpp clips. At tt the THD of the blocker at HP was -23.2 dB and the LP gain of the 100 kHz tone
+fell by 4.61 dB, and at ss_cold -29.4 dB and 8.13 dB (blocker bench, signoff sim, 2026-12-24),
+against rows of -40 dB and 0.5 dB that are listed as open. No blocker level at which both rows
+are met has been measured yet.
+
+Noise and dynamic range
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The noise testbench runs .noise of the differential LP output at the trimmed code. From 1 kHz to
+20 MHz the output noise is 243 uV rms at tt and 248 uV rms at ss_hot. The density is 328 nV/rtHz at
+10 kHz and 137 nV/rtHz at 1 MHz at tt. A 1 Vpp differential input at 100 kHz stays under 1 % THD at
+LP (-46.7 dB), so the dynamic range is 1 Vpp in rms over the integrated noise, 63.3 dB at tt
+(noise bench, signoff sim at tt and ss_hot, 2026-12-24). The res_high_po pieces of the DAC string
+make their thermal noise in this simulation: the noise at the VCM tap is 1.000 times the thermal
+noise of its source resistance.
 
 Offset and Q over mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
