@@ -8,6 +8,7 @@ from .blocker import blocker
 from .errors import MeasureError
 from .loop import differential_loop_gain, loop_gain, phase_margin
 from .noise import density_at, integrated, ladder_point, largest_clean_input, thermal_ratio
+from .oplog import operating_point_fallbacks
 from .response import fit_biquad
 from .spectrum import thd, tone
 from .trim import SIDES, coded_records, fit_file, gain_db_at, keep, read_codes
@@ -95,6 +96,10 @@ def run_loop(args):
     for stem, margin in margins:
         show(f"{args.name}_{stem}_ugf_mhz", margin.ugf / 1e6)
         show(f"{args.name}_{stem}_pm_deg", margin.pm)
+
+
+def run_op_check(args):
+    show(args.name, operating_point_fallbacks(args.log))
 
 
 def run_trim(args):
@@ -242,6 +247,11 @@ def main(argv=None):
         help="each file holds a pin pair driven antisymmetrically, vd1p vd1n ... iv2p iv2n",
     )
     loop.set_defaults(run=run_loop)
+
+    check = commands.add_parser("op-check", help="analyses of an ngspice log whose DC operating point fell back to a transient one")
+    check.add_argument("log", help="the run.log of the bench")
+    check.add_argument("--name", required=True, help="name of the count")
+    check.set_defaults(run=run_op_check)
 
     trim = commands.add_parser("trim", help="the nearer of the two codes either side of the target, by fit")
     trim.add_argument("folder", help="run folder with trim_codes.txt, trim_low.txt and trim_high.txt")
