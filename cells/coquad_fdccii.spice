@@ -149,8 +149,10 @@ xlb1 op vbp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=12 ad=2.9 as=2.9 pd=20.58 ps=
 xlb2 op vbp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=12 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xlb3 op vbp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=12 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xlb4 op vbp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=12 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcomp_p op VSS sky130_fd_pr__cap_mim_m3_1 w=20.4 l=20.4 $ 0.85 pF dominant pole, the X loop near 10 MHz: 56 deg at ff, 85 C, 1.89 V; 0.9 pF cut the HP gain at 10 MHz to -3.04 dB at tt, 85 C, high passives
-xcomp_n on VSS sky130_fd_pr__cap_mim_m3_1 w=20.4 l=20.4
+xrcomp_p op cop VSS sky130_fd_pr__res_high_po w=0.69 l=31 $ 14.8 kohm, zero near 19 MHz; a 0.85 pF capacitor alone left 56 deg at ff, 85 C, 1.89 V
+xrcomp_n on con VSS sky130_fd_pr__res_high_po w=0.69 l=31
+xcomp_p cop VSS sky130_fd_pr__cap_mim_m3_1 w=16.6 l=16.6 $ 0.56 pF dominant pole; more capacitance or resistance costs HP gain at 10 MHz with high passives
+xcomp_n con VSS sky130_fd_pr__cap_mim_m3_1 w=16.6 l=16.6
 
 * side p: follower onto XP, class-A sink, folded copy of its drain current to ZP
 * The sense diode carries xsp minus the follower current, 5 uA at rest, and its nmos

@@ -17,6 +17,7 @@ regexp -line {^\.subckt\s+coquad_int1\s+(.*)$} [netlist coquad_int1] -> ports
 set fdccii [netlist coquad_fdccii]
 regexp -line {^xiap1 .* w=(\S+) l=(\S+)} $fdccii -> pair_w pair_l
 regexp -line {^xcomp_p .* w=(\S+) l=\S+} $fdccii -> comp_w
+regexp -line {^xrcomp_p .* w=(\S+) l=(\S+)} $fdccii -> zero_w zero_l
 
 # frame, in um from the lower left corner
 set width 240.0
@@ -456,12 +457,41 @@ foreach net {op on} side {1 -1} edge $vss_edge trunk {45.0 195.0} {
         sideways
         select clear
     }
-    wire m4 [+ $x [* $side 6.0]] $comp_y $trunk $comp_y 1.0
-    via m3 m4 $trunk $comp_y
-    drop $net $trunk $comp_y
     wire m4 [- $x [* $side [+ [/ $comp_w 2.0] 0.67]]] $comp_y $edge $comp_y 1.0
     via m3 m4 $edge $comp_y
     drop VSS $edge $comp_y
+}
+
+# zero resistors, lying in the free band under the loads. The op end stays next to its trunk
+# because any wiring on op sits behind the resistor and adds a pole; the long way round to the
+# top plate is on the capacitor side, where it only adds to the capacitor.
+set zero_y 135.0
+set zero_jog 150.0
+foreach net {op on} side {1 -1} edge $vss_edge trunk {45.0 195.0} {
+    set plate [- $trunk [* $side [+ 2.4 [/ $comp_w 2.0] -6.0]]]
+    set span [+ [/ $zero_l 2.0] 1.0]
+    set x [- $plate [* $side $span]]
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p69 xrcomp_$net w $zero_w l $zero_l guard 1
+    select cell xrcomp_$net
+    clockwise 90
+    set b [lmap v [box values] {magic::i2u $v}]
+    move [grid [- $x [/ [+ [lindex $b 0] [lindex $b 2]] 2.0]]]um [grid [- $zero_y [/ [+ [lindex $b 1] [lindex $b 3]] 2.0]]]um
+    select clear
+    set outer [- $x [* $side $span]]
+    set tap [- $x [* $side [+ $span 1.645]]]
+    via m1 m2 $plate $zero_y
+    wire m2 $plate $zero_y $trunk $zero_y
+    via m2 m3 $trunk $zero_y
+    drop $net $trunk $zero_y
+    via m1 m4 $outer $zero_y 0.5 0.5
+    wire m4 $outer $zero_y $outer $zero_jog 1.0
+    wire m4 $outer $zero_jog $plate $zero_jog 1.0
+    wire m4 $plate $zero_jog $plate $comp_y 1.0
+    via li m1 $tap $zero_y
+    wire m1 $tap $zero_y $edge $zero_y 0.4
+    via m1 m3 $edge $zero_y 0.4 0.4
+    drop VSS $edge $zero_y
 }
 
 # x and z common-mode sinks, under their cascodes
