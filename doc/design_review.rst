@@ -219,3 +219,164 @@ was checked against the kit's model files before the plan changed again.
      - The fit models one real pole shared by every output over f0/3 to 3 f0, and refuses a
        pole inside the band.
      - unit tests with one pole from 10 to 100 f0 and either band-pass sign; model_f0
+
+Review of the signed-off filter under the product's conditions
+---------------------------------------------------------------
+
+The signed-off filter was run at tt with the extracted coquad_int1 under conditions that its
+benches did not use: a blocker above f0, an input common mode off VCM, temperature at a fixed code,
+overload, a late VREF and a running code step. A second reader compared the layout with its claims.
+The cases below came out, each now held by a row of the filter's configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 21
+     - An 800 mVpp differential blocker at 3 MHz at code 38: HP gain 0.46 against 1.24 small
+       signal, THD -24 dB at HP. The Z copy has 5 uA standing and cuts off near 225 mV across R1.
+     - critical
+     - Not fixed. Three class-AB schemes were tried on the schematic; the best reached -36.9 dB
+       and left the LP shift at +1.77 dB (note on blockers above f0). Findings 26 to 30 set the
+       next scheme.
+     - blocker_lp_shift, blocker_hp_thd at every corner; open
+   * - 22
+     - 50 mV of input common mode below and above VCM moved f0 by +9.9 and +11.3 % at tt, Q to
+       0.646 and the LP gain by -1.3 dB. VCM is a 38 kOhm tap.
+     - major
+     - The window stays VCM +/- 10 mV and the datasheet states it with the 50 mV figures.
+       Degenerated input pairs met the 50 mV rows on the schematic but not the offset and
+       margin rows (note on the input common mode). The VCM load limit, 0.26 uA for 10 mV, is
+       stated from the vcm_load bench.
+     - f0_cm50_low, f0_cm50_high, q_cm50_low, q_cm50_high, lp_cm50_low, lp_cm50_high (open);
+       vcm_load, vcm_load_10mv
+   * - 23
+     - The offset shares add to 4.36 mV sigma against the 3.6 mV budget; a fresh draw fails the
+       15 mV row in roughly one case in five to two in five. The plan and the offset note gave
+       different coefficients for pfet_01v8_lvt.
+     - major
+     - The continuous models that every simulation loads give 10.89 mV um; the 13.89 mV um of the
+       binned corner is not simulated, and the notes are corrected. Growing the Z chains is still
+       to come (note on the offset yield).
+     - offset (40 samples); offset_shares on the pending list
+   * - 24
+     - The X margin is 56.4 degrees at ff, 85 C, 1.89 V, and one crossing gives -3.12 dB of HP gain
+       at 10 MHz. At tt, -40 C, 1.89 V the stability bench fell back to a transient operating
+       point in 12 of its 24 AC runs.
+     - minor
+     - Nodesets on the loop nodes make the DC operating point converge, and the stability bench
+       counts every fallback. The
+       compensation is 0.56 pF in series with 14.8 kOhm of res_high_po, a zero near 19 MHz. The
+       extracted X margin is at least 61.7 degrees at every corner and crossing, and the HP gain at
+       10 MHz is -2.86 dB at the worst crossing. The fs corner, which the configuration does not
+       list, gives 57.5 degrees.
+     - dc_op_all; pm_x_all, pm_x_all_60; function_hp_hot at the crossings
+   * - 25
+     - A fixed code drifts -0.31 %/K at tt (1.254, 0.991, 0.837 MHz at -40, 27 and 85 C), so a few
+       kelvin of warm-up leave the 3 % window.
+     - major
+     - The drift bench prints the drift of the kept code, and the datasheet gives a re-trim rule
+       (3 K). The tuning mode that removes the drift is the next work.
+     - drift
+
+The layout reading found the copy mirrors' diodes 4.4 um from their copies and the tails 28 um from
+the reference that sets them, against the common-centroid claim. Both banks are rearranged so each
+group shares one centroid. One MIM unit extracts with 56 fF between its plates beside the device,
+a second count of the met4 to met3 coupling under the shielding capm plate; it is listed as a tool
+item (MIM extraction).
+
+Review of the class-AB X stage and the input pairs' linear range
+-----------------------------------------------------------------
+
+The planned change of the X stage, the input pairs and the offset budget was given to one more
+reviewer with the specification and the plan only, after the first two class-AB attempts and before
+the third, the degenerated pairs and the new compensation. The reviewer sized example devices,
+because the plan gives none, and ran them with the kit's binned model library, while the filter's
+benches load its continuous models. Every case below was worked with a figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 8 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 26
+     - An nmos source follower with its drain sensed by a pfet_01v8 diode from VDD has -0.38 V of
+       drain-source voltage at the 1 Vpp X peak at ss, -40 C, 1.71 V, and -0.12 V at rest. With an
+       lvt diode 0.07 V remain, and the follower's gate needs about 40 mV more than a folded
+       cascode output can reach.
+     - critical
+     - The conveyor keeps the folded nmos sense of the follower drain, which sits near 0.7 V. A
+       class-AB stage must drive X from common-source devices with gate-driven replicas for Z, or
+       keep the folded sense; headroom at ss_cold, 1.71 V is checked before sizing.
+     - function_hp, every-corner rows; open with the blocker rows
+   * - 27
+     - Two independent copies a side at 5 uA standing, 224 um2 each, give 74.9 nA of Z error a side
+       over 40 samples, 1.69 mV at LP against a 0.8 mV share. Only a standing current of 2 uA or
+       less fits.
+     - major
+     - The copy share is written as the standing current times the root sum of the two mirrors'
+       sigmas, and the standing current of a class-AB stage is chosen from it.
+     - offset; the table of offset shares
+   * - 28
+     - A copy mirror large enough for that share puts its pole at 0.8 to 9 MHz, and with those
+       poles in the integrators Q is 0.81 to 2.14.
+     - major
+     - Large devices stay off a node of their own: replicas on the amplifier output, whose node
+       is already the dominant pole, or regulated mirrors.
+     - q, q_mismatch
+   * - 29
+     - A class-AB law rectifies a 3 MHz blocker through the mismatch of its two copies: the Z
+       error a side grows from 28.6 to 55.1 nA sigma, an in-band LP step of 0.85 mV sigma that the
+       offset row, taken without signal, does not see.
+     - major
+     - The blocker bench reports the LP gain shift; the LP DC shift under the blocker over the
+       40 samples is still to be added with the class-AB stage.
+     - blocker_lp_shift; open
+   * - 30
+     - A pull device driven through a mirror adds a doublet and up to 19.5 degrees of lag to the X
+       loop; one driven from the opposite output cancels the X common-mode transconductance, so the
+       X CMFB loses about 20 dB for a 10 % gm difference and can change sign.
+     - major
+     - A floating class-AB control between the push and pull gates, driven from one output, and
+       stability runs at both output-current extremes.
+     - pm_x_all, pm_cm, cmrr
+   * - 31
+     - The binned models apply other coefficients than vth0_slope in some bins (nfet_01v8 with L
+       from 4 to 8 um and W of 7 um or more), and the effective figures at 0.2 and 5 uA differ
+       from the plan's.
+     - minor
+     - Every bench of the filter loads the continuous models, whose coefficients (nfet_01v8 3.356,
+       nfet_01v8_lvt 5.456, pfet_01v8 5.856, pfet_01v8_lvt 10.89 mV um) the shares use. New groups
+       are sized from a Monte Carlo of their own bias point.
+     - offset (40 samples); the table of offset shares
+   * - 32
+     - More overdrive on the lvt pairs leaves their tails 87 mV at ss, -40 C, 1.71 V at the area
+       that the offset needs (19/19 um), and adds 2 pF to each input gate.
+     - major
+     - The linear range is taken from degeneration, not from overdrive.
+     - f0_cm50_low, f0_cm50_high, cmrr
+   * - 33
+     - Degeneration for 50 mV (38.9 kOhm between the sources of a 20/1 pair) more than doubles the
+       fold sinks' share of the amplifier's offset, adds 0.89 mV a pair with split tails, cuts the
+       X loop gain by 7.4 dB and adds 4.8 dB of noise.
+     - major
+     - The split-leg form (one tail, a resistor in each leg, at least 2 um wide) has no tail term;
+       the fold sinks grow with the degeneration factor; the noise bench and the dynamic range row
+       hold the noise.
+     - dynamic_range, noise_lp, offset; open with the 50 mV rows
+   * - 34
+     - A tuning mode that biases a master triode pair from VCM draws microamperes from a 38 kOhm
+       tap, while 17.5 nA already uses the common-mode share of f0.
+     - major
+     - VCM is buffered before the tuning mode is built, and the master pair and both CMFBs take
+       the same buffered node.
+     - vcm_load, vcm_load_10mv; the tuning mode's own rows
