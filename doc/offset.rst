@@ -69,10 +69,11 @@ the 11 % scatter of a 40-sample estimate. The row is met, with 2.3 mV to spare. 
 must grow, is larger Z common-mode sink units and longer Z copy and source units in the second
 conveyor, which carry 2.5 mV between them.
 
-The shares were measured before the last two changes of the conveyor, the X loop's compensation
-(0.9 to 0.85 pF) and the tail units (8/14 to 11.4/20 um). The tails' share was 0.006 mV and the
-capacitor carries no DC current, so neither change moves the table by a visible amount. The shares
-were not measured again.
+The shares were measured before the last changes of the conveyor, the X loop's compensation (0.9
+pF, then 0.85 pF, now 0.56 pF in series with a 14.8 kOhm res_high_po) and the tail units (8/14 to
+11.4/20 um). The tails' share was 0.006 mV, and neither the capacitor nor its resistor carries a
+DC current, so none of these changes moves the table by a visible amount. The shares were not
+measured again.
 
 Measured shares
 ---------------
