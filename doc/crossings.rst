@@ -9,68 +9,74 @@ buffers from 0 V and checks the low-pass and high-pass responses, the stability 
 feedback loop, and the trim bench searches the code and fits f0 and Q with the input common mode
 at VCM and 10 mV either side.
 
-The runs were made with ``make crossings`` on 2026-12-24 (08:11, on the final cells: 0.85 pF of X
-loop compensation and 11.4/20 um tail units), which calls ``signoff sim
-crossings/coquad_crossings.toml BENCH --corner CROSSING --samples 0`` for each bench and crossing.
-That configuration includes signoff/coquad.toml and adds the five corners, so coquad_int1 is the
-extracted layout and every other block is its schematic. The margins in the table are those at the crossing
-itself; the pm_x_all row also repeats the stability bench at 1.71 and 1.89 V and at -40 and 85 C.
+The runs were made with ``make crossings`` on 2026-12-24 (18:20, on the present cells: 0.56 pF of X
+loop compensation in series with 14.8 kOhm of res_high_po, and the common-centroid copy and tail
+banks), which calls ``signoff sim crossings/coquad_crossings.toml BENCH --corner CROSSING --samples
+0`` for each bench and crossing. That configuration includes signoff/coquad.toml and adds the five
+corners, so coquad_int1 is the extracted layout and every other block is its schematic. The margins
+in the table are those at the crossing itself, and the last column is the worst X margin of the
+stability bench repeated at 1.71 and 1.89 V and at -40 and 85 C. The HP figures are at the
+crossing and, after the slash, at 85 C and 1.89 V, where row function_hp_hot takes them.
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
      - LP gain 100 kHz / 10 MHz (dB)
-     - HP gain (dB) / phase (deg) at 10 MHz
+     - HP gain at 10 MHz, crossing / 85 C 1.89 V (dB)
      - Margin X / CM / buffer (deg)
+     - Worst X margin, four ends (deg)
      - Code, f0 (MHz), Q
      - f0 with input CM -10 / +10 mV (MHz)
    * - ff, 85 C, 1.71 V, low passives
-     - -0.35 / -39.1
-     - -1.57 / -119.7
-     - 56.7 / 78.6 / 64.9
-     - 36, 1.008, 0.707
-     - 1.008 / 1.015
+     - -0.27 / -42.4
+     - -1.72 / -1.64
+     - 63.3 / 84.0 / 65.6
+     - 63.1
+     - 37, 1.007, 0.683
+     - 1.006 / 1.014
    * - ff, 85 C, 1.89 V, low passives
-     - -0.36 / -39.0
-     - -1.47 / -118.6
-     - 56.4 / 77.6 / 64.7
-     - 36, 0.992, 0.702
-     - 0.995 / 0.997
+     - -0.28 / -42.4
+     - -1.64 / -1.64
+     - 63.1 / 83.2 / 65.4
+     - 63.1
+     - 37, 0.991, 0.679
+     - 0.993 / 0.997
    * - ss, -40 C, 1.71 V, low passives
-     - -0.25 / -38.5
-     - -0.40 / -84.0
-     - 60.5 / 70.9 / 63.2
-     - 31, 1.011, 0.683
-     - 1.009 / 1.027
+     - -0.17 / -41.4
+     - -0.88 / -1.17
+     - 69.9 / 77.1 / 63.9
+     - 61.7
+     - 31, 0.994, 0.668
+     - 0.992 / 1.009
    * - ff, -40 C, 1.89 V, high passives
-     - -0.27 / -39.4
-     - -1.58 / -96.5
-     - 65.1 / 74.1 / 62.8
-     - 28, 1.000, 0.674
-     - 1.002 / 1.010
+     - -0.16 / -42.9
+     - -1.89 / -2.86
+     - 75.2 / 84.4 / 63.7
+     - 73.5
+     - 29, 1.004, 0.659
+     - 1.007 / 1.015
    * - tt, 85 C, 1.89 V, high passives
-     - -0.35 / -44.1
-     - -2.60 / -125.0
-     - 62.3 / 75.4 / 61.4
-     - 51, 0.992, 0.698
-     - 0.994 / 0.996
+     - -0.26 / -49.0
+     - -2.50 / -2.50
+     - 72.5 / 84.0 / 62.2
+     - 72.5
+     - 53, 1.008, 0.676
+     - 1.011 / 1.014
 
-Every block started and worked at every crossing. Because the crossing configuration includes
-signoff/coquad.toml, the rows with ``at`` (pm_x_all and function_hp_hot) also ran at 85 C and
-1.89 V, and -40 C, of each crossing. One of those runs missed a row: with fast transistors and high
-passives at 85 C and 1.89 V, the high-pass gain at 10 MHz was -3.12 dB (phase -129.0 degrees)
-against the -3 dB of function_hp_hot. Every other row was met. This case is on the pending list.
+Every block started and worked at every crossing, and every row was met, function_hp_hot and the
+X margin of 60 degrees (row pm_x_all_60) among them. No stability run fell back to a transient
+operating point.
 
 The high-pass output is X1, and at 10 MHz it follows the input only as far as the X loop's
-bandwidth allows, which high MIM capacitance and heat both reduce. The first run of the crossings,
-with 0.9 pF of compensation, missed function_hp at tt, 85 C, 1.89 V with high passives (-3.04 dB).
-The compensation is now 0.85 pF, which gives -2.60 dB there. The capacitor is bounded from the
-other side by the X margin with fast transistors, low passives and heat (56.4 degrees at 1.89 V,
-against 55), and 0.8 pF left 55.5 degrees (see the note on the X loop and its input pairs). The
-attempts on this trade are recorded in that note.
+bandwidth allows, which high MIM capacitance and heat both reduce. With a plain shunt capacitor the
+margin at fast, hot, low passives and the bandwidth at hot, high passives bounded the capacitor
+from both sides, and 0.85 pF left -3.12 dB with fast transistors and high passives at 85 C and
+1.89 V. The series resistor puts a zero near 19 MHz, so the loop crosses near 19 MHz at a larger
+margin (see the note on the X loop and its input pairs).
 
-Three figures are close to their limits: the X margin at 85 C and 1.89 V (55.9 degrees with slow
-transistors and low passives, 56.4 degrees with fast ones), f0 with the input common mode 10 mV high
-at ss, -40 C, 1.71 V with low passives (1.027 MHz against 1.03 MHz), and the high-pass gain at
-10 MHz with high passives and heat.
+The closest figures are the high-pass gain at 10 MHz with fast transistors and high passives at
+85 C and 1.89 V (-2.86 dB against -3 dB) and the X margin with slow transistors and low passives at
+85 C and 1.89 V (61.7 degrees). A corner with fast nmos and slow pmos, which neither the locked
+corners nor these crossings contain, gave 57.5 degrees at 85 C and 1.89 V with low passives in a
+separate stability run on the extracted cell (signoff sim, 2026-12-24).
