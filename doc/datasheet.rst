@@ -380,9 +380,9 @@ Responses
 At the kept codes of this run the low-pass gain is -0.13 to -0.15 dB at 10 kHz. The band-pass
 peak is 1.17 to 1.31 (1.3 to 2.4 dB) over the corners, above the ideal unity. The high-pass gain
 peaks at 1.19 to 1.31 between 2.1 and 2.8 MHz and falls off above about 5 MHz, where the bandwidth
-of the X1 loop and of the output buffer limits it. With fast transistors, high passives, 85 C and 1.89 V, a
-combination outside the four corners, the high-pass gain at 10 MHz was -3.12 dB in a crossing run
-(make crossings, 2026-12-24).
+of the X1 loop and of the output buffer limits it. With fast transistors, high passives, 85 C and
+1.89 V, a combination outside the four corners, the high-pass gain at 10 MHz was -2.86 dB in a
+crossing run (make crossings, 2026-12-24).
 
 Blockers above f0
 ~~~~~~~~~~~~~~~~~
