@@ -19,9 +19,37 @@ area in every Z chain device of both conveyors.
 
 Fix
 ---
-Not done yet. The Z common-mode sinks, copies and sources sit on Z nodes of 5 and 10 pF, so they
-can grow at little cost in speed, but the copy units' lag raises Q (four 2/8 um units were the best
-trade in the note on the copy chain), and every device of coquad_int1 that grows must be drawn
-again. The LP buffer is not drawn, and its input pair can grow without layout, at the cost of the
-buffer's margin. The shares total stays on the pending list until they are re-measured on the final
-cells at 3.0 mV or less.
+Not taken yet. One attempt was run on the schematic (signoff sim of the offset, trim, stability,
+powerup and supply benches, 2026-12-24). The Z current chains of both conveyors were grown where the
+node can take the gate area. The X sinks, follower sources and Z sources keep the w/l of their reference units at
+the longest l that the kit's models accept (20 um, so 5/20 and 16.67/20 um), and the Z common-mode
+sinks went from 2/4 to 6/12 um. On the schematic at tt, 40 samples with the fixed seeds of the
+offset row, the LP offset sigma fell from 4.39 to 3.85 mV. Q after trim at tt moved from 0.658
+to 0.663, the X margin at ff_cold, 85 C and 1.89 V from 57.7 to 58.4 deg, and the supply
+current at tt is 0.601 mA.
+
+Three further steps were tried on the schematic and taken back:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Change
+     - Result
+   * - Z copy units 3/12 instead of 2/8 um
+     - the copy lag peaked BP at 1.5 and the trim fit failed at tt
+   * - fold sinks 4.5/18 and X common-mode sinks 3/6 um
+     - X common mode 40 and 12 mV below VCM, because the X CMFB cannot absorb the change in the
+       fixed fold current
+   * - output buffer pair 320/2 um with the compensation cut to 8x8 um
+     - X margin at ff_cold, 85 C and 1.89 V down to 49.9 deg and buffer margin down 5.7 deg,
+       because the HP buffer's pair loads X1 at the X loop's crossover
+
+The shares come to 3.74 mV sigma against 3.0 mV, with the grown groups measured again and the
+others taken from the table of offset shares. The rest lies in the LP buffer, which can grow only as a cell of its own that leaves the HP buffer as it is, in the Z copies,
+whose area is bound by their lag, and in the fold and X common-mode sinks, which need more range
+in the X CMFB first. The shares total stays on the pending list.
+
+The grown chains wait for coquad_int1 to be drawn again with its X sink, p2 and common-mode banks
+about 12,000 um2 larger (an estimate from the bank geometry), because the drawn cell and its
+schematic must stay one circuit.
