@@ -178,8 +178,9 @@ driven through 1 kOhm and each output loaded with 2 pF, which stands for the nex
 
 The input common-mode window is VCM +/- 10 mV. Outside it the (YA, XS) input pairs of the first
 conveyor, which compare the input with the X common mode held at VCM, lose gm in weak inversion and
-move f0. At 50 mV below and above VCM the trimmed f0 was 1.101 and 1.143 MHz at tt and the LP gain
-at 100 kHz fell by 1.33 and 1.30 dB (trim_cm50 bench, signoff sim at tt, 2026-12-24). The rows for
+move f0. At 50 mV below and above VCM the trimmed f0 was 1.098 and 1.146 MHz at tt, Q 0.626 and
+0.628, and the LP gain at 100 kHz fell by 1.33 and 1.30 dB (trim_cm50 bench, .ci/run on a clean clone, 2026-12-24). At ss_hot
+and ss_cold the response 50 mV above VCM carries a real pole near 3.6 to 3.9 MHz. The rows for
 +/- 50 mV are not met and are listed as open.
 
 Power-up
@@ -207,7 +208,7 @@ estimated 60 fF of wiring. Inside the filter VCM drives only gates.
 
 The vcm_load testbench draws a DC current from the pin at code 32 and measures the shift. VCM moves
 by 38.2 mV per uA drawn, and 0.262 uA moves it by 10 mV, the whole input common-mode window
-(signoff sim at tt, 2026-12-24). The string's resistor values give the same 38.2 kOhm. The load
+(.ci/run on a clean clone, 2026-12-24). The string's resistor values give the same 38.2 kOhm. The load
 limit of the pin is therefore 0.26 uA DC at typical. The driver of INP and INN must take VCM into a
 gate (for example the reference input of its common-mode feedback) and draw no DC current from it.
 
@@ -306,9 +307,9 @@ Temperature and re-trim
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 A kept code holds f0 only at the temperature of its trim, because the triode conductance falls as
-the die warms. The drift testbench trims at 27 C and runs the kept code (38) at -40, 27 and 85 C,
-where f0 was 1.272, 0.998 and 0.838 MHz at tt. That is -0.35 %/K over the range on average, -0.41
-%/K below 27 C and -0.28 %/K above (drift bench, signoff sim at tt, 2026-12-24). The trim leaves up
+the die warms. The drift testbench trims at 27 C and runs the kept code (39) at -40, 27 and 85 C,
+where f0 was 1.284, 1.003 and 0.841 MHz at tt. That is -0.35 %/K over the range on average, -0.42
+%/K below 27 C and -0.28 %/K above (drift bench, .ci/run on a clean clone, 2026-12-24). The trim leaves up
 to 1.6 % of the 3 % window, so the code must be trimmed again whenever the die temperature has moved
 by more than 3 K since the last trim.
 
@@ -378,8 +379,8 @@ Responses
    kept. Extracted core, run build/final_run_coquad (.ci/run on a clean clone, 2026-12-24).
 
 At the kept codes of this run the low-pass gain is -0.13 to -0.15 dB at 10 kHz. The band-pass
-peak is 1.17 to 1.31 (1.3 to 2.4 dB) over the corners, above the ideal unity. The high-pass gain
-peaks at 1.19 to 1.31 between 2.1 and 2.8 MHz and falls off above about 5 MHz, where the bandwidth
+peak is 1.13 to 1.25 (1.1 to 1.9 dB) over the corners, above the ideal unity. The high-pass gain
+peaks at 1.14 to 1.22 between 2.1 and 2.8 MHz and falls off above about 5 MHz, where the bandwidth
 of the X1 loop and of the output buffer limits it. With fast transistors, high passives, 85 C and
 1.89 V, a combination outside the four corners, the high-pass gain at 10 MHz was -2.86 dB in a
 crossing run (make crossings, 2026-12-24).
@@ -391,19 +392,21 @@ The blocker testbench adds an 800 mVpp differential tone at 3 MHz to a 100 mVpp 
 at the trimmed code. The filter does not yet carry such a blocker. Each X output of the conveyors
 can deliver only 5 uA more than its standing current into the triode resistor before its Z copy
 cuts off, and above f0 the high-pass node follows the input, so a blocker larger than about
-0.45 Vpp clips. At tt the THD of the blocker at HP was -23.2 dB and the LP gain of the 100 kHz tone
-fell by 4.61 dB, and at ss_cold -29.4 dB and 8.13 dB (blocker bench, signoff sim, 2026-12-24),
-against rows of -40 dB and 0.5 dB that are listed as open. No blocker level at which both rows
+0.45 Vpp clips. At tt the THD of the blocker at HP was -17.9 dB and the LP gain of the 100 kHz tone
+fell by 3.92 dB, and at ss_cold -14.2 dB and 5.83 dB (blocker bench, .ci/run on a clean clone,
+2026-12-24), against rows of -40 dB and 0.5 dB that are listed as open. The X compensation with its
+series resistor made the clipping harsher: with the plain 0.85 pF capacitor the same bench gave
+-23.2 dB and 4.61 dB at tt (signoff sim, 2026-12-24). No blocker level at which both rows
 are met has been measured yet.
 
 Noise and dynamic range
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 The noise testbench runs .noise of the differential LP output at the trimmed code. From 1 kHz to
-20 MHz the output noise is 243 uV rms at tt and 248 uV rms at ss_hot. The density is 328 nV/rtHz at
-10 kHz and 137 nV/rtHz at 1 MHz at tt. A 1 Vpp differential input at 100 kHz stays under 1 % THD at
-LP (-46.7 dB), so the dynamic range is 1 Vpp in rms over the integrated noise, 63.3 dB at tt
-(noise bench, signoff sim at tt and ss_hot, 2026-12-24). The res_high_po pieces of the DAC string
+20 MHz the output noise is 239 uV rms at tt and 243 uV rms at ss_hot. The density is 323 nV/rtHz at
+10 kHz and 133 nV/rtHz at 1 MHz at tt. A 1 Vpp differential input at 100 kHz stays under 1 % THD at
+LP, so the dynamic range is 1 Vpp in rms over the integrated noise, 63.4 dB at tt (noise bench,
+.ci/run on a clean clone, 2026-12-24). The res_high_po pieces of the DAC string
 make their thermal noise in this simulation: the noise at the VCM tap is 1.000 times the thermal
 noise of its source resistance.
 
@@ -416,8 +419,9 @@ Offset and Q over mismatch
    mean plus and minus three standard deviations and the limits. Extracted core, run
    build/final_run_coquad (.ci/run on a clean clone, 2026-12-24).
 
-In this run the samples lie between -10.0 and 4.9 mV, with a mean of -1.8 mV and a sigma of
-3.6 mV, so the mean minus three sigma is -12.7 mV against the 15 mV limit.
+In this run the samples lie between -9.4 and 8.8 mV, with a mean of 0.8 mV and a sigma of
+4.7 mV, so the mean plus three sigma is 14.8 mV against the 15 mV limit. The drawn layout assigns
+the draws to the devices, and this set of draws sits close to the limit (see the LP offset shares).
 
 .. figure:: coquad_q_mismatch.png
 

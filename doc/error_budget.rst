@@ -45,10 +45,12 @@ f0
 The DAC step and the meter's half LSB are the trim's own error and add to at most 1.7 %. The
 input common-mode term is larger than the 0.3 % that the plan allotted to it. It is largest at the
 cold corners and it was not split further into its causes. The three terms do not reach their
-worst together: at ss_cold the kept code sits 1.3 % high and the input common mode 10 mV high adds
-1.47 %, which gives 1.028 MHz against the 1.03 MHz limit. The transistor trim of the last sign-off
-run kept f0 between 0.997 and 1.013 MHz at the four corners, and the rows with the input common
-mode 10 mV off kept it between 0.997 and 1.028 MHz.
+worst together: at ss_cold the kept code sat 1.3 % high and the input common mode 10 mV high added
+1.47 %, which gave 1.028 MHz against the 1.03 MHz limit. The transistor trim of the last sign-off
+run (.ci/run on a clean clone, 2026-12-24, with the X compensation's series resistor) kept f0
+between 0.990 and 1.015 MHz at the four corners, and the rows with the input common mode 10 mV off
+kept it between 0.989 and 1.024 MHz. The model terms were computed before that compensation change,
+which lowered Q after trim by about 3 % at tt.
 
 The model shows how far the circuit stands from the ideal equations before trim. At tt, the lag of
 the X followers and Z copies raises f0 by about 20 % against a lagless model, while the device

@@ -62,12 +62,14 @@ the sign-off loads. It gives pfet_01v8_lvt a threshold coefficient of 10.89 mV·
 mV·µm that the pairs were first sized with is the ``vth0_slope`` of the binned models' mismatch
 corner, which the sign-off does not load, so the 4.36 mV total stands as measured.
 
-The 40-sample run of the offset row on the final cells (``.ci/run`` on a clean clone, 2026-12-24,
-extracted core) gave a mean of -1.8 mV and a sigma of 3.6 mV, so mean minus three sigma is -12.7 mV
-against the 15 mV limit. That sigma is 17 % below the 4.36 mV of the shares, about 1.5 times
-the 11 % scatter of a 40-sample estimate. The row is met, with 2.3 mV to spare. The next step, if the margin
-must grow, is larger Z common-mode sink units and longer Z copy and source units in the second
-conveyor, which carry 2.5 mV between them.
+The 40-sample run of the offset row on the present cells (``.ci/run`` on a clean clone, 2026-12-24,
+extracted core) gave a mean of 0.8 mV and a sigma of 4.7 mV, so mean plus three sigma is 14.8 mV
+against the 15 mV limit. The row is met with 0.2 mV to spare. An earlier run on the same seeds,
+before the copy and tail banks of coquad_int1 were rearranged and the compensation resistor was
+drawn, gave 3.6 mV of sigma and 12.7 mV. The drawn layout decides which draw falls on which device,
+so each layout change reshuffles the draws, and the sigma of 4.7 mV agrees with the 4.36 mV of the
+shares within the 11 % scatter of a 40-sample estimate. That is the yield risk that the note on the
+offset yield describes, and the shares must come down to 3.0 mV to remove it.
 
 The shares were measured before the last changes of the conveyor, the X loop's compensation (0.9
 pF, then 0.85 pF, now 0.56 pF in series with a 14.8 kOhm res_high_po) and the tail units (8/14 to
