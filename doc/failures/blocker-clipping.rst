@@ -9,7 +9,10 @@ Failure
 A 100 mVpp differential tone at 100 kHz with an 800 mVpp differential tone at 3 MHz beside it, tt,
 code 38, schematic netlist, 20 us with the tones measured from 10 to 20 us, gave a THD of -27.6 dB for
 the 3 MHz tone at HP and moved the LP gain of the 100 kHz tone by -5.28 dB against the tone alone.
-A 300 mVpp blocker already gave -22.7 dB.
+A 300 mVpp blocker already gave -22.7 dB. The blocker bench of the sign-off, with the extracted
+coquad_int1, gave -23.2 dB and -4.61 dB at tt with the plain 0.85 pF compensation, and -17.9 dB and
+-3.92 dB once the compensation became 0.56 pF with its series resistor (.ci/run on a clean clone,
+2026-12-24). The cause of that change was not traced.
 
 Cause
 -----
