@@ -11,7 +11,7 @@ from .noise import density_at, integrated, ladder_point, largest_clean_input, th
 from .oplog import operating_point_fallbacks
 from .response import fit_biquad
 from .spectrum import thd, tone
-from .trim import SIDES, coded_records, fit_file, gain_db_at, keep, read_codes
+from .trim import SIDES, coded_record, coded_records, fit_file, gain_db_at, keep, read_codes
 from .wrdata import read_wrdata
 
 LOOP_VECTORS = ("vd1", "vs1", "vd2", "vs2", "iv2")
@@ -159,14 +159,7 @@ def ladder_records(folder, side, code):
     paths = sorted(folder.glob(f"ladder_{side}_*.txt"))
     if not paths:
         raise MeasureError(f"{folder}: no ladder_{side}_*.txt record")
-    tables = []
-    for path in paths:
-        table = read_wrdata(path)
-        recorded = table["code"]
-        if np.any(np.abs(recorded - code) > 1e-6):
-            raise MeasureError(f"{table.path}: recorded at code {recorded[0]:g}, trim_codes.txt gives {code}")
-        tables.append(table)
-    return tables
+    return [coded_record(path, code) for path in paths]
 
 
 def frequency_name(freq):

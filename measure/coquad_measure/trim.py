@@ -59,6 +59,15 @@ def keep(folder, target):
     return SIDES[candidates.index(best)], best
 
 
+def coded_record(path, code):
+    """One wrdata record whose code column must hold code throughout."""
+    table = read_wrdata(path)
+    recorded = table["code"]
+    if np.any(np.abs(recorded - code) > 1e-6):
+        raise MeasureError(f"{table.path}: recorded at code {recorded[0]:g}, trim_codes.txt gives {code}")
+    return table
+
+
 def coded_records(folder, stem):
     """The records STEM_low.txt and STEM_high.txt of the run folder, by side, each checked
     against the code that trim_codes.txt gives its side. Both must be there and carry their
@@ -66,11 +75,7 @@ def coded_records(folder, stem):
     folder = Path(folder)
     records = {}
     for side, code in zip(SIDES, read_codes(folder / "trim_codes.txt")):
-        table = read_wrdata(folder / f"{stem}_{side}.txt")
-        recorded = table["code"]
-        if np.any(np.abs(recorded - code) > 1e-6):
-            raise MeasureError(f"{table.path}: recorded at code {recorded[0]:g}, trim_codes.txt gives {code}")
-        records[side] = table
+        records[side] = coded_record(folder / f"{stem}_{side}.txt", code)
     return records
 
 
