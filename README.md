@@ -147,7 +147,8 @@ and stand on the pending list with their figures, as do the offset shares, the c
 the X margin at a fast-nmos, slow-pmos corner that the configuration does not list. The three
 class-AB attempts, the degenerated pairs and the larger Z chains that were tried are in the notes
 under doc/failures. The `.ci/run` on a clean clone with an empty HOME that the tables name took
-21 min 8 s of wall time on 8 cores with no other jobs.
+21 min 8 s of wall time on 8 cores with no other jobs, and a second one on the final commit, after
+a change of the measurement code alone, took 19 min 0 s with the same figures.
 
 ## Use
 
