@@ -159,21 +159,21 @@ xcomp_n con VSS sky130_fd_pr__cap_mim_m3_1 w=16.6 l=16.6
 * copy takes the same from ZP while xzp restores it. An nmos copy matches three times
 * better than the lvt pmos that the headroom of a direct drain sense would need.
 xfop sp op XP VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ weak inversion for a low X impedance in both modes
-xxp1 XP vbn VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 15 uA class-A sink, raised from 5 uA for the X margin at fast and hot
-xxp2 XP vbn VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xxp3 XP vbn VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xxp4 XP vbn VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xxp5 XP vbn VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xxp6 XP vbn VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsp1 sp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=12 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 20 uA, the sink plus 5 uA of standing copy current
-xsp2 sp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=12 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xsp3 sp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=12 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xsp4 sp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=12 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xsp5 sp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=12 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xsp6 sp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=12 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xsp7 sp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=12 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xsp8 sp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=12 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xdp1 sp sp VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy unit, 1.25 uA; longer units match better but lag and raise Q
+xxp1 XP vbn VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 15 uA class-A sink, raised from 5 uA for the X margin at fast and hot; the reference unit's w/l at the kit's longest l, for the Z current match
+xxp2 XP vbn VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xxp3 XP vbn VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xxp4 XP vbn VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xxp5 XP vbn VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xxp6 XP vbn VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsp1 sp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=16.67 l=20 ad=4.834 as=4.834 pd=33.92 ps=33.92 $ 20 uA, the sink plus 5 uA of standing copy current; longest l at the unit's w/l, for the Z current match
+xsp2 sp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=16.67 l=20 ad=4.834 as=4.834 pd=33.92 ps=33.92
+xsp3 sp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=16.67 l=20 ad=4.834 as=4.834 pd=33.92 ps=33.92
+xsp4 sp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=16.67 l=20 ad=4.834 as=4.834 pd=33.92 ps=33.92
+xsp5 sp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=16.67 l=20 ad=4.834 as=4.834 pd=33.92 ps=33.92
+xsp6 sp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=16.67 l=20 ad=4.834 as=4.834 pd=33.92 ps=33.92
+xsp7 sp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=16.67 l=20 ad=4.834 as=4.834 pd=33.92 ps=33.92
+xsp8 sp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=16.67 l=20 ad=4.834 as=4.834 pd=33.92 ps=33.92
+xdp1 sp sp VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy unit, 1.25 uA; 3/12 units lagged enough to peak BP at 1.5 and fail the trim fit at tt
 xdp2 sp sp VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdp3 sp sp VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdp4 sp sp VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -181,30 +181,30 @@ xcp1 ZP sp VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.
 xcp2 ZP sp VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcp3 ZP sp VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcp4 ZP sp VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xzp1 ZP vbp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=12 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 10 uA, the standing copy plus the Z common-mode sink
-xzp2 ZP vbp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=12 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xzp3 ZP vbp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=12 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xzp4 ZP vbp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=12 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xzp1 ZP vbp VDD VDD sky130_fd_pr__pfet_01v8 w=16.67 l=20 ad=4.834 as=4.834 pd=33.92 ps=33.92 $ 10 uA, the standing copy plus the Z common-mode sink; longest l at the unit's w/l, for the Z current match
+xzp2 ZP vbp VDD VDD sky130_fd_pr__pfet_01v8 w=16.67 l=20 ad=4.834 as=4.834 pd=33.92 ps=33.92
+xzp3 ZP vbp VDD VDD sky130_fd_pr__pfet_01v8 w=16.67 l=20 ad=4.834 as=4.834 pd=33.92 ps=33.92
+xzp4 ZP vbp VDD VDD sky130_fd_pr__pfet_01v8 w=16.67 l=20 ad=4.834 as=4.834 pd=33.92 ps=33.92
 xkzp ZP CMC mp VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmp1 mp CMC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmp2 mp CMC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp1 mp CMC VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ nine times the CMFB output unit's area at its w/l; on a Z node, so only the Z common-mode loop pays
+xmp2 mp CMC VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * side n
 xfon sn on XN VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xxn1 XN vbn VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xxn2 XN vbn VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xxn3 XN vbn VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xxn4 XN vbn VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xxn5 XN vbn VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xxn6 XN vbn VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=12 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xsn1 sn vbp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=12 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xsn2 sn vbp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=12 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xsn3 sn vbp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=12 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xsn4 sn vbp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=12 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xsn5 sn vbp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=12 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xsn6 sn vbp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=12 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xsn7 sn vbp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=12 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xsn8 sn vbp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=12 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xxn1 XN vbn VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xxn2 XN vbn VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xxn3 XN vbn VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xxn4 XN vbn VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xxn5 XN vbn VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xxn6 XN vbn VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xsn1 sn vbp VDD VDD sky130_fd_pr__pfet_01v8 w=16.67 l=20 ad=4.834 as=4.834 pd=33.92 ps=33.92
+xsn2 sn vbp VDD VDD sky130_fd_pr__pfet_01v8 w=16.67 l=20 ad=4.834 as=4.834 pd=33.92 ps=33.92
+xsn3 sn vbp VDD VDD sky130_fd_pr__pfet_01v8 w=16.67 l=20 ad=4.834 as=4.834 pd=33.92 ps=33.92
+xsn4 sn vbp VDD VDD sky130_fd_pr__pfet_01v8 w=16.67 l=20 ad=4.834 as=4.834 pd=33.92 ps=33.92
+xsn5 sn vbp VDD VDD sky130_fd_pr__pfet_01v8 w=16.67 l=20 ad=4.834 as=4.834 pd=33.92 ps=33.92
+xsn6 sn vbp VDD VDD sky130_fd_pr__pfet_01v8 w=16.67 l=20 ad=4.834 as=4.834 pd=33.92 ps=33.92
+xsn7 sn vbp VDD VDD sky130_fd_pr__pfet_01v8 w=16.67 l=20 ad=4.834 as=4.834 pd=33.92 ps=33.92
+xsn8 sn vbp VDD VDD sky130_fd_pr__pfet_01v8 w=16.67 l=20 ad=4.834 as=4.834 pd=33.92 ps=33.92
 xdn1 sn sn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdn2 sn sn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdn3 sn sn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -213,12 +213,12 @@ xcn1 ZN sn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.
 xcn2 ZN sn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcn3 ZN sn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcn4 ZN sn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xzn1 ZN vbp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=12 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xzn2 ZN vbp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=12 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xzn3 ZN vbp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=12 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xzn4 ZN vbp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=12 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xzn1 ZN vbp VDD VDD sky130_fd_pr__pfet_01v8 w=16.67 l=20 ad=4.834 as=4.834 pd=33.92 ps=33.92
+xzn2 ZN vbp VDD VDD sky130_fd_pr__pfet_01v8 w=16.67 l=20 ad=4.834 as=4.834 pd=33.92 ps=33.92
+xzn3 ZN vbp VDD VDD sky130_fd_pr__pfet_01v8 w=16.67 l=20 ad=4.834 as=4.834 pd=33.92 ps=33.92
+xzn4 ZN vbp VDD VDD sky130_fd_pr__pfet_01v8 w=16.67 l=20 ad=4.834 as=4.834 pd=33.92 ps=33.92
 xkzn ZN CMC mn VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmn1 mn CMC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmn2 mn CMC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn1 mn CMC VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmn2 mn CMC VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 .ends coquad_fdccii
