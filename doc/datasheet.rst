@@ -443,7 +443,7 @@ is in the error budget (Error budget of f0 and Q after trim).
 Layout
 ------
 
-coquad_int1, the first integrator, is drawn. It measures 239 x 350 um (83,602 um2). The input pairs
+coquad_int1, the first integrator, is drawn. It measures 239 x 393 um (93,951 um2). The input pairs
 with their tails, the fold and X sinks, the copy mirrors, the loads and the sources are
 common-centroid arrays with dummy devices at their ends. The two halves of the triode pair R1 are
 mirrored about their midpoint, so that XP and XN see the same junctions. C1 is eight unit cells,

@@ -290,14 +290,15 @@ if {4 * $well_pitch > $width - 6.0} {fail "input pairs of l=$pair_l do not fit i
 set cm_n 72.0
 set cm_p 86.4
 set r1_y 97.5
-set sinks_y 104.2
-set follow_y 118.5
-set copies_y 126.9
-set p2_y 150.6
-set comp_y 169.2
-set cm_y 199.1
-set casc_y 212.4
-set fold_y 220.3
+set sinks_y 105.2
+set follow_y 125.3
+set copies_y 133.7
+set sources_y 160.75
+set loads_y 214.625
+set comp_y [+ $loads_y 6.2]
+set cm_y 238.4
+set casc_y 255.7
+set fold_y 263.6
 set in_y [/ [ceil [* [+ $fold_y 9.3 [/ $finger 2.0] 1.47] 10.0]] 10.0]
 set tail_y [/ [ceil [* [+ $in_y [/ $finger 2.0] 10.5] 10.0]] 10.0]
 set bias_y [+ $tail_y 68.3]
@@ -400,7 +401,7 @@ ring ptap [- $center $ring_x] [- $r1_y $ring_y] [+ $center $ring_x] [+ $r1_y $ri
 rect m1 [- $center $ring_x] [- $r1_y 1.5] [- $center [- $dummy $sd3 0.2]] [+ $r1_y 1.5]
 rect m1 [+ $center [- $dummy $sd3 0.2]] [- $r1_y 1.5] [+ $center $ring_x] [+ $r1_y 1.5]
 rect m1 [- $center [- $outer 0.165]] [+ $r1_y 1.16] [+ $center [- $outer 0.165]] [+ $r1_y 1.39]
-rect m1 [- $center 0.4] [+ $r1_y $ring_y] [+ $center 0.4] [- $sinks_y 2.7]
+rect m1 [- $center 0.4] [+ $r1_y $ring_y] [+ $center 0.4] [- $sinks_y 3.7]
 foreach side {-1 1} net {XP XN} trunk {110.0 130.0} {
     via m1 m2 [+ $center [* $side $outer]] $r1_y
     wire m2 [+ $center [* $side $outer]] $r1_y $trunk $r1_y
@@ -414,7 +415,7 @@ pin VG m3 $center 79.5
 
 # x sinks, the second row with its tracks swapped so that XP and XN take turns beside the gate
 set x_vss {51.8 188.2}
-bank xs nfet_01v8 3 12 13.4 $center $sinks_y {DABBAABD DBAABBAD} {A {XP vbn VSS} B {XN vbn VSS}} \
+bank xs nfet_01v8 5 20 21.4 $center $sinks_y {DABBAABD DBAABBAD} {A {XP vbn VSS} B {XN vbn VSS}} \
     [list VSS $x_vss XP {50.2 110.0} XN {189.8 130.0} vbn 119.0] orders {{XP VSS XN} {XN VSS XP}}
 jog VSS 103.0 [list {*}$vss_edge {*}$x_vss]
 pin XP m3 50.2 110.0
@@ -436,19 +437,27 @@ bank cp nfet_01v8 2 8 9.2 $center $copies_y {DabbaD DcddcD DdccdD DbaabD} {
     a {sp sp VSS} b {ZP sp VSS} c {sn sn VSS} d {ZN sn VSS}
 } [list VSS $x_vss sp 102.0 sn 138.0 ZP $zp_x ZN $zn_x] order {sp ZP VSS sn ZN} gates {sp top sn bottom}
 
-# loads, follower sources, z sources and the pmos reference. Rows 1 and 2 swap every pair of the
-# pattern and of the tracks, so each pair shares its centroid and its neighbours.
-set row {DszasqtbytD}
-set swap {s t t s z y y z a b b a op on on op sp sn sn sp ZP ZN ZN ZP}
-set order {pref op sp ZP ZN sn on VDD}
-set rows [list $row [string map $swap $row] [string map $swap $row] $row]
-set orders [list $order [string map $swap $order] [string map $swap $order] $order]
-bank p2 pfet_01v8 10 12 13.4 $center $p2_y $rows {
-    s {sp vbp VDD} t {sn vbp VDD} z {ZP vbp VDD} y {ZN vbp VDD} a {on vbp VDD} b {op vbp VDD} q {pref vbp VDD}
-} [list VDD $vdd_edge op {45.0 112.0} on {195.0 128.0} sp 102.0 sn 138.0 ZP $zp_x ZN $zn_x pref 126.5 vbp 125.5] \
-    dummy VDD tap ntap well 1 orders $orders
+# follower and z sources. The top row is the bottom one with every pair swapped, and the middle row is
+# symmetric, so s and t share one centroid and z and y another, both at the centre of the bank.
+set row {DstszytstD}
+set swap {s t t s z y y z sp sn sn sp ZP ZN ZN ZP}
+set order {sp ZP ZN sn VDD}
+set rows [list $row DzstyytszD [string map $swap $row]]
+set orders [list $order {ZP sp VDD sn ZN} [string map $swap $order]]
+bank ps pfet_01v8 16.67 20 21.4 $center $sources_y $rows {
+    s {sp vbp VDD} t {sn vbp VDD} z {ZP vbp VDD} y {ZN vbp VDD}
+} [list VDD $vdd_edge sp 102.0 sn 138.0 ZP $zp_x ZN $zn_x vbp 125.5] dummy VDD tap ntap well 1 orders $orders
 
-# compensation, mirrored so that both top plates face the centre and clear their trunks by the capm rule
+# loads and the pmos reference, the top row swapping a and b
+set row {DabqqbaD}
+set swap {a b b a op on on op}
+set order {pref op on VDD}
+bank pl pfet_01v8 10 12 13.4 $center $loads_y [list $row [string map $swap $row]] {
+    a {on vbp VDD} b {op vbp VDD} q {pref vbp VDD}
+} [list VDD $vdd_edge op {45.0 112.0} on {195.0 128.0} pref 126.5 vbp 125.5] \
+    dummy VDD tap ntap well 1 orders [list $order [string map $swap $order]]
+
+# compensation beside the loads, mirrored so that both top plates face the centre and clear their trunks by the capm rule
 foreach net {op on} side {1 -1} edge $vss_edge trunk {45.0 195.0} {
     set x [- $trunk [* $side [+ 2.4 [/ $comp_w 2.0]]]]
     device xcomp_$net cap_mim_m3_1 $x $comp_y w $comp_w l $comp_w
@@ -462,11 +471,11 @@ foreach net {op on} side {1 -1} edge $vss_edge trunk {45.0 195.0} {
     drop VSS $edge $comp_y
 }
 
-# zero resistors, lying in the free band under the loads. The op end stays next to its trunk
+# zero resistors, lying in the free band under the sources. The op end stays next to its trunk
 # because any wiring on op sits behind the resistor and adds a pole; the long way round to the
 # top plate is on the capacitor side, where it only adds to the capacitor.
-set zero_y 135.0
-set zero_jog 150.0
+set zero_y 141.8
+set zero_jog 156.8
 foreach net {op on} side {1 -1} edge $vss_edge trunk {45.0 195.0} {
     set plate [- $trunk [* $side [+ 2.4 [/ $comp_w 2.0] -6.0]]]
     set span [+ [/ $zero_l 2.0] 1.0]
@@ -495,8 +504,10 @@ foreach net {op on} side {1 -1} edge $vss_edge trunk {45.0 195.0} {
 }
 
 # x and z common-mode sinks, under their cascodes
-bank cm nfet_01v8 2 4 5.4 $center $cm_y {DbaabD DnppnD} {b {gb XCMC VSS} a {ga XCMC VSS} n {mn CMC VSS} p {mp CMC VSS}} \
-    [list VSS $vss_edge gb 102.3 ga 137.7 mp 105.7 mn 134.3 XCMC {99.0 141.0} CMC {98.0 142.0}] order {gb mp VSS ga mn}
+bank cmx nfet_01v8 2 4 5.4 $center $cm_y {DbaabD} {b {gb XCMC VSS} a {ga XCMC VSS}} \
+    [list VSS $vss_edge gb 102.3 ga 137.7 XCMC {99.0 141.0}] order {gb VSS ga}
+bank cmz nfet_01v8 6 12 13.4 $center [+ $cm_y 6.4] {DnppnD} {n {mn CMC VSS} p {mp CMC VSS}} \
+    [list VSS $vss_edge mp 105.7 mn 134.3 CMC {98.0 142.0}] order {mp VSS mn}
 bank kl nfet_01v8_lvt 8 2 3.4 104.0 $casc_y {Dgz} {g {fb XCMC gb} z {ZP CMC mp}} \
     [list VSS 100.6 fb 97.0 gb 102.3 mp 105.7 ZP $zp_x XCMC 99.0 CMC 98.0] order {fb gb VSS mp ZP} gates {XCMC top CMC bottom}
 bank kr nfet_01v8_lvt 8 2 3.4 136.0 $casc_y {yhD} {y {ZN CMC mn} h {fa XCMC ga}} \
