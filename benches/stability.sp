@@ -6,7 +6,7 @@ xi1 inp z1p z2n inn z1n z2p x1p x1n s_x1p s_x1n z1p z1n xcm1 s_xcm1 cm1 s_cm1 vg
 xi2 z1p vcm vcm z1n vcm vcm x2p x2n s_x2p s_x2n z2p z2n xcm2 s_xcm2 cm2 s_cm2 vg vcm vdd 0 if2 ic2 ix2 coquad_int2
 xhp x1p x1n hpp hpn s_hpp s_hpn vdd 0 ihp coquad_obuf
 xbp z1p z1n bpp bpn s_bpp s_bpn vdd 0 ibp coquad_obuf
-xlp z2p z2n lpp lpn s_lpp s_lpn vdd 0 ilp coquad_obuf
+xlp z2p z2n lpp lpn s_lpp s_lpn vdd 0 ilp coquad_lpbuf
 xdac vref code0 code1 code2 code3 code4 code5 vg vcm vdd 0 coquad_dac
 xbias ibias if1 if2 ic1 ic2 ix1 ix2 ihp ibp ilp vdd 0 coquad_bias
 cwz1p z1p 0 30f

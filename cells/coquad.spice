@@ -9,7 +9,7 @@ xi2 z1p VCM VCM z1n VCM VCM x2p x2n x2p x2n z2p z2n xcm2 xcm2 cm2 cm2 vg VCM VDD
 * outputs
 xhp x1p x1n HPP HPN HPP HPN VDD VSS ihp coquad_obuf
 xbp z1p z1n BPP BPN BPP BPN VDD VSS ibp coquad_obuf
-xlp z2p z2n LPP LPN LPP LPN VDD VSS ilp coquad_obuf
+xlp z2p z2n LPP LPN LPP LPN VDD VSS ilp coquad_lpbuf
 
 * tuning and bias
 xdac VREF CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 vg VCM VDD VSS coquad_dac

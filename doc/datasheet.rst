@@ -27,7 +27,7 @@ Block diagram
                    | X CMFB      |                   |
                    | Z CMFB      |                   v
                    +-------------+            +-------------+
-                     ^ Z1        ^ Z2         | coquad_int2 |-- Z2 = LP on C2 --> coquad_obuf --> LPP,LPN
+                     ^ Z1        ^ Z2         | coquad_int2 |-- Z2 = LP on C2 --> coquad_lpbuf --> LPP,LPN
                      |           |  crossed   | FDCCII      |
                      +-----------+------------| X CMFB      |
                                  |            | Z CMFB      |
@@ -46,7 +46,8 @@ C2 = 10 pF on each side and R1 and R2 near 45 kOhm, the transfer functions are::
     w0    = 2/sqrt(R1 R2 C1 C2)                           Q = sqrt(R1 C1/(R2 C2))
 
 All three outputs are non-inverting. The ideal gains are unity for LP at DC, for BP at f0 and for HP
-at high frequency. Each output leaves through a unity-gain buffer (coquad_obuf) that drives 2 pF.
+at high frequency. Each output leaves through a unity-gain buffer that drives 2 pF (coquad_obuf on HP
+and BP, coquad_lpbuf on LP).
 
 Each FDCCII is one fully differential folded-cascode difference amplifier with NMOS source
 followers onto its X terminals and folded copies of the follower currents onto its Z terminals. One
@@ -64,7 +65,10 @@ triode device is VG - VCM whatever the common mode of the input.
      - FDCCII with its X and Z common-mode feedback, the triode pair R1 or R2, and C1 or C2 in
        cap_mim_m3_1 units
    * - coquad_obuf
-     - two unity-gain followers with pfet_01v8_lvt inputs for one output pair
+     - two unity-gain followers with pfet_01v8_lvt inputs for the HP and BP output pairs
+   * - coquad_lpbuf
+     - two unity-gain followers for the LP output pair, with a 600/2 um pfet_01v8_lvt pair and
+       current sinks that carry most of the pair current past the mirror, for a lower offset
    * - coquad_dac
      - 64-tap segmented res_high_po string from VREF with a pfet_01v8_lvt tap tree, giving VG
        from 1.0 to 1.6 V and VCM from a tap of the bottom section

@@ -53,3 +53,17 @@ in the X CMFB first. The shares total stays on the pending list.
 The grown chains wait for coquad_int1 to be drawn again with its X sink, p2 and common-mode banks
 about 12,000 um2 larger (an estimate from the bank geometry), because the drawn cell and its
 schematic must stay one circuit.
+
+The LP buffer was then split off as coquad_lpbuf, which only the LP output uses, so the HP
+buffer keeps its load on X1. Its pair is 600/2 um. Current sinks of nfet_01v8 take 10 uA of each
+16 uA pair half ahead of the 8/4 um mirror, whose gm then falls to a quarter of the pair's, and
+the cascodes are left out because both pair drains sit near VCM. On the schematic at tt the
+buffer's share fell from 1.80 to 0.75 mV, and the 40-sample sigma with the fixed seeds from 4.27
+to 3.74 mV. The LP buffer margin at ff_cold, 85 C and 1.89 V rose from 68.2 to 73.1 deg, and the
+supply current at tt rose from 0.601 to 0.618 mA.
+
+A first version kept the cascodes and grew the pair to 500/2 um and the mirror to 160/20 um. It
+gave 0.65 mV, but it put the mirror pole near 1 MHz. The LP response then no longer shared the
+parasitic pole of the HP and BP outputs, and the model's f0 missed the transistors by 10.8 % at
+code 48 at ff_cold. With the sinks the LP loop crosses over near 10 MHz, as the other buffers do,
+and the same comparison gives 1.29 %.

@@ -37,7 +37,7 @@ vbp bpin 0 dc @VCM@ ac 0
 vbn bnin 0 dc @VCM@ ac 0 180
 xhp vcm vcm hpp hpn hpp hpn vddhp 0 ihp coquad_obuf
 xbp bpin bnin bpp bpn bpp bpn vddbp 0 ibp coquad_obuf
-xlp vcm vcm lpp lpn lpp lpn vddlp 0 ilp coquad_obuf
+xlp vcm vcm lpp lpn lpp lpn vddlp 0 ilp coquad_lpbuf
 clhpp hpp 0 2p
 clhpn hpn 0 2p
 clbpp bpp 0 2p
