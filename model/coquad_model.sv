@@ -10,7 +10,7 @@ module coquad_model (
   localparam real GRID_START_V = 0.95;
   localparam real GRID_STEP_V = 0.01;
   localparam int GRID_POINTS = 71;
-  localparam int PARAMETER_COUNT = 35 + 64 + 2 * GRID_POINTS;
+  localparam int PARAMETER_COUNT = 37 + 64 + 2 * GRID_POINTS;
 
   // Built-in values are those of the model bench at tt, 2026-12-24 (make sweep, block decks of the model bench),
   // with coquad_int1 extracted from its layout. Written by model/set_defaults.py. Every one is replaced at time 0
@@ -100,12 +100,14 @@ module coquad_model (
   // offsets with every input at VCM (conveyor deck)
   real z1_offset_a = 3.105950e-16;          // A, differential Z current of the first conveyor
   real z2_offset_a = -3.329780e-17;          // A, of the second
-  real buffer_offset_v = 5.107470e-13;      // V, output buffer, differential
+  real buffer_offset_v = 5.107470e-13;      // V, band-pass buffer, differential
+  real lp_buffer_offset_v = 0.0;            // V, low-pass buffer, differential
 
   // block currents from VDD (conveyor deck)
   real int1_a = 2.080710e-04;               // A
   real int2_a = 2.080720e-04;               // A
-  real buffer_a = 5.875810e-05;             // A, each of three
+  real buffer_a = 5.875810e-05;             // A, each of the high-pass and band-pass buffers
+  real lp_buffer_a = 7.5e-05;               // A, low-pass buffer
 
   int reloads = 0;
 
@@ -170,9 +172,11 @@ module coquad_model (
           else if (name == "z1_offset_a") z1_offset_a = value;
           else if (name == "z2_offset_a") z2_offset_a = value;
           else if (name == "buffer_offset_v") buffer_offset_v = value;
+          else if (name == "lp_buffer_offset_v") lp_buffer_offset_v = value;
           else if (name == "int1_a") int1_a = value;
           else if (name == "int2_a") int2_a = value;
           else if (name == "buffer_a") buffer_a = value;
+          else if (name == "lp_buffer_a") lp_buffer_a = value;
           else $fatal(1, "coquad_model: %s: unknown parameter %s", path, name);
         end
       end else if (!$feof(file)) begin
@@ -318,9 +322,9 @@ module coquad_model (
     g2z = 1.0 / z2_resistance_ohm;
     det = (g1z + a0) * g2z + a0 * b0;
     lp = ((g1z + a0) * z2_offset_a + b0 * z1_offset_a) / det;
-    lp_offset_v = lp + buffer_offset_v;
+    lp_offset_v = lp + lp_buffer_offset_v;
 
-    supply_a = int1_a + int2_a + 3.0 * buffer_a + dac_a + ibias_a;
+    supply_a = int1_a + int2_a + 2.0 * buffer_a + lp_buffer_a + dac_a + ibias_a;
   end
 
 endmodule

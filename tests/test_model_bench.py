@@ -186,7 +186,8 @@ class ModelTest(unittest.TestCase):
             "z1_resistance_ohm": 1e15, "c1_mim_f": 4e-12, "c1_wire_f": 0.5e-12, "c1_device_f": 0.5e-12,
             "z2_resistance_ohm": 1e15, "c2_mim_f": 10e-12, "c2_wire_f": 0.0, "c2_device_f": 0.0,
             "coupling_f": 0.0, "z1_offset_a": 1e-9, "z2_offset_a": 0.0, "buffer_offset_v": 0.0,
-            "int1_a": 100e-6, "int2_a": 100e-6, "buffer_a": 10e-6,
+            "lp_buffer_offset_v": 0.0, "int1_a": 100e-6, "int2_a": 100e-6, "buffer_a": 10e-6,
+            "lp_buffer_a": 10e-6,
         }
         for code in range(64):
             values[f"dac_vg_{code:02d}"] = 1.0 + code * 0.01
@@ -210,7 +211,7 @@ class ModelTest(unittest.TestCase):
             self.assertAlmostEqual(q, math.sqrt(0.5), places=6)
             # the first Z offset current through R1/2
             self.assertAlmostEqual(offset / (1e-9 * self.R / 2), 1.0, places=4)
-            self.assertAlmostEqual(supply / (200e-6 + 3 * 10e-6 + 1e-6 + 10e-6), 1.0, places=9)
+            self.assertAlmostEqual(supply / (200e-6 + 2 * 10e-6 + 10e-6 + 1e-6 + 10e-6), 1.0, places=9)
 
     def test_resistance_follows_gate_voltage(self):
         values = self.parameters()

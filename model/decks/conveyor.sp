@@ -66,6 +66,8 @@ let vbuf = v(bpp) - v(bpn)
 meas tran iz1off avg iz1 from=15u to=20u
 meas tran iz2off avg iz2 from=15u to=20u
 meas tran bufoff avg vbuf from=15u to=20u
+let vlpbuf = v(lpp) - v(lpn)
+meas tran lpbufoff avg vlpbuf from=15u to=20u
 echo block_idd_int1_a = $&idd1
 echo block_idd_int2_a = $&idd2
 echo block_idd_obuf_hp_a = $&iddhp
@@ -74,6 +76,7 @@ echo block_idd_obuf_lp_a = $&iddlp
 echo block_z1_offset_a = $&iz1off
 echo block_z2_offset_a = $&iz2off
 echo block_obuf_offset_v = $&bufoff
+echo block_lpbuf_offset_v = $&lpbufoff
 destroy all
 
 * YB of the first conveyor and YA of the second, differential, at two gate voltages
