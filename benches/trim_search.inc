@@ -82,7 +82,10 @@ while $step < 9
       if $cm_check = 1
         * the input common mode moved by each of the deck's cm_shifts (mV), into trim_SIDE_LABEL.txt
         foreach shift $cm_shifts
-          set label = cm_low
+          set label = unlisted_shift
+          if $shift = -10
+            set label = cm_low
+          end
           if $shift = 10
             set label = cm_high
           end
