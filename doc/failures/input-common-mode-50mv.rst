@@ -40,3 +40,156 @@ own (60 against 47 uV at LP), for a dynamic range of 62.2 dB. The supply rose to
 The degeneration therefore waits for the offset work (larger fold sinks, loads and X common-mode
 sinks) and for a compensation with more bandwidth at the same margin. The +50 mV side is the worse
 one because the X CMFB leaves X1 6.2 mV below VCM at ss_cold. The rows stay on the pending list.
+
+Second attempt
+--------------
+
+The legs were put back onto the present conveyor, with the X compensation of 0.56 pF behind
+14.8 kOhm and the Z chains at l=20, in the same form: each pair device reaches its own tail through
+one res_high_po leg (w=2.85 um), so the tail adds no mismatch term. Every figure below is from single
+runs on the schematic (signoff sim with --schematic and --samples 0, 2026-12-24): trim_cm50 at each
+corner, stability at ff_cold and powerup at ss_hot, both at 85 C and 1.89 V, and the offset and CMRR
+over the 40 fixed-seed samples at tt. The leg resistances are scaled by length from the first
+attempt's 7.2 kOhm at l=62 um, the zero resistors from 14.8 kOhm at l=31 um, and the capacitors by
+area from 0.56 pF at 16.6 um.
+
+Without legs, trim_cm50 puts f0 at 1.092 and 1.127 MHz at tt for -50 and +50 mV (trimmed 0.998 MHz),
+1.110 and 1.172 MHz at ff_cold (trimmed 1.004 MHz), and the +50 mV fit is refused at ss_cold and
+ss_hot. The trimmed f0 itself lies up to 1.65 % above 1 MHz, because a code step near 1 MHz is 2.3
+to 3.1 %, so the 3 % row leaves about 1.4 % for the shift. A leg multiplies the linear range by
+1 + gm R, and with f0 moving as its square the 16.8 % at ff_cold asks for 1 + gm R of 3.5. With 15 uA
+tails a device has gm = 129 uS at ff_cold (three units of 43.0 uS), which gives about 19 kOhm a leg.
+The shift falls faster than that rule: 9.3 kOhm (l=80 um, gm R of 1.05 with the 113 uS of a device
+at tt) brought +50 mV from +13.0 to +1.4 % at tt and from +16.8 to +1.6 % at ff_cold, a factor of
+9.5 to 10 where (1 + gm R) squared is 4.2, and to +2.0 % at ss_cold. The -50 mV side stays at a
+quarter to a third of the +50 mV shift. The legs of 4.6 and 7.2 kOhm left +3.8 and +2.5 % at
+ss_cold, which misses the row whenever the trim lands 0.5 % high.
+
+The legs lower the pairs' transconductance, so the X loop slows at ss_hot and ss_cold, where the
+fit then finds a real pole near 4 MHz and refuses the trimmed response, and the HP gain at 10 MHz
+falls. A smaller capacitor restores the ss_cold fit and the HP gain but lowers Q at ff_cold, which is 0.641 without legs and
+depends mainly on the capacitor: 0.638, 0.640, 0.644 and 0.648 at 13.8, 14.5, 15.5 and 16.6 um with
+9.3 kOhm legs. A larger zero resistor raises the HP gain little and costs margin. At the same Q at
+ff_cold, every mix that was tried has 0.9 to 1 dB less HP gain at ss_hot than the conveyor without
+legs, which points to the legs adding the resistor's corner to the loop transconductance (low
+resistance at ff_cold, high at ss_hot).
+
+.. list-table:: Legs and compensation, with 15 uA tails and fourteen fold units unless noted
+   :header-rows: 1
+
+   * - Legs
+     - Compensation
+     - f0 at +50 mV, ss_cold / ff_cold (MHz)
+     - Q at ff_cold, trimmed / +50 mV
+     - X margin, ff_cold, 85 C, 1.89 V (deg)
+     - HP gain at 10 MHz, ss_hot, 85 C, 1.89 V (dB)
+   * - none, 10 uA tails, ten fold units
+     - 0.56 pF, 14.8 kOhm
+     - no fit / 1.172
+     - 0.641 / 0.584
+     - 67.7
+     - -2.41
+   * - 7.2 kOhm
+     - 0.56 pF, 14.8 kOhm
+     - 1.034 / 1.018
+     - 0.644 / 0.641
+     - not run
+     - not run
+   * - 9.3 kOhm
+     - 0.56 pF, 14.8 kOhm
+     - no fit / 1.027
+     - 0.648 / 0.647
+     - not run
+     - not run
+   * - 9.3 kOhm
+     - 0.49 pF, 16.7 to 43 kOhm
+     - no fit / 1.019 to 1.022
+     - 0.643 to 0.644 / 0.642
+     - 73.3, 68.5, 56.7
+     - -3.96, -3.38, -3.10
+   * - 9.3 kOhm
+     - 0.43 pF, 23.9 kOhm
+     - 1.024 / 1.012
+     - 0.640 / 0.639
+     - 71.1
+     - -3.37
+   * - 9.3 kOhm
+     - 0.39 pF, 21.5 kOhm
+     - 1.018 / 1.007
+     - 0.638 / 0.637
+     - 66.1
+     - -2.99
+   * - 9.3 kOhm
+     - 0.39 pF, 28.6 kOhm
+     - 1.017 / 1.008
+     - 0.638 / 0.636
+     - 66.4
+     - -2.98
+   * - 11.6 kOhm
+     - 0.43 pF, 19.1 kOhm
+     - no fit / 1.021
+     - 0.644 / 0.643
+     - 73.2
+     - -4.06
+   * - 11.6 kOhm
+     - 0.34 pF, 24.3 kOhm
+     - 1.023 / 1.009
+     - 0.638 / 0.638
+     - 66.0
+     - -3.08
+   * - 7.2 kOhm
+     - 0.49 pF, 19.1 kOhm
+     - 1.022 / 1.011
+     - 0.640 / 0.637
+     - 70.9
+     - -3.29
+   * - 7.2 kOhm
+     - 0.43 pF, 23.9 kOhm
+     - 1.013 / 1.033
+     - 0.639 / 0.635
+     - 65.4
+     - -2.80
+   * - 7.2 kOhm, 20 uA tails, eighteen fold units
+     - 0.46 pF, 21.5 kOhm
+     - 1.028 / 1.008
+     - 0.636 / 0.636
+     - 63.8
+     - -2.68
+   * - 7.2 kOhm, 20 uA tails, eighteen fold units
+     - 0.49 pF, 23.9 kOhm
+     - 1.032 / 1.012
+     - 0.638 / 0.637
+     - 65.8
+     - -2.88
+
+The best case is 9.3 kOhm legs with 0.39 pF behind 28.6 kOhm (w=0.69 um, l=60 um). It meets the
+f0 and LP gain rows at 50 mV at tt, ss_cold and ff_cold (f0 0.999 and 1.008 MHz at tt, 1.002 and
+1.017 MHz at ss_cold, 0.996 and 1.008 MHz at ff_cold, LP gain -0.20 to -0.32 dB) and Q at tt and
+ss_cold (0.643 to 0.653), but Q at ff_cold reads 0.639 and 0.636 at -50 and +50 mV and 0.638 at the
+trimmed code, and at ss_hot the fit refuses even the trimmed response. It keeps the other rows:
+66.4 degrees X margin, -2.98 dB HP gain, offset mean -0.06 mV with a 4.60 mV sigma (-13.9 to
++13.8 mV), 53.1 dB worst CMRR, -83.1 dB THD, 62.3 dB dynamic range (271 against 232 uV of LP noise
+without legs), 0.6405 mA supply, and 0.41 V of tail source-drain voltage at ss_cold against 0.19 V of
+saturation voltage (0.38 V at +50 mV). It would add about 16,000 um2 of drawn area over both
+conveyors (sixteen legs, thirty-two tail units and sixteen fold units), an estimate from the device
+areas with the spacing of the present banks.
+
+Fold sinks of 5/20 um instead of 3/12 um at the same w/l carry 7 % more current, which left X1
+60 to 92 mV below VCM at tt, ss_cold and ff_cold. With the nmos reference units at 5/20 um as well,
+X1 stays within 1.0, 6.3 and 1.7 mV of VCM at those corners and the offset sigma of the best case
+falls from 4.60 to 4.46 mV, but the larger fold node cuts the X margin to 59.2 degrees, Q at
+ff_cold falls to 0.634, and f0 at +50 mV at ss_cold reads 1.034 MHz.
+
+Q at ff_cold can be won back outside the conveyor. With R2 at l=4.0 um instead of 4.2 um, the best
+case read Q 0.658 at ff_cold (0.656 at +50 mV) and 0.668 at tt, but the trim then landed 1.3 to
+1.5 % high and f0 at +50 mV reached 1.035 MHz at ss_cold. With 0.34 pF behind 31 kOhm (l=65 um) as
+well, every 50 mV row was met at tt, ss_cold and ff_cold (f0 at most 1.028 MHz, Q at least 0.653,
+LP gain -0.19 to -0.31 dB) with -2.55 dB of HP gain, but the X margin fell to 60.2 degrees, which
+leaves nothing for the 3 degrees that extraction has cost this compensation. In both cases, as in
+the best case, the ss_hot fit refused the trimmed response with a real pole near 4.2 MHz, while a
+scratch sweep of the best case at ss_hot kept X1 within 3.8 mV of VCM and moved f0 by only +0.8 %
+at +50 mV at code 38.
+
+The cells were not changed. The degeneration needs an X loop whose speed varies less between
+ff_cold and ss_hot, or more Q at ff_cold from elsewhere, before the legs can be taken. The rows stay
+on the pending list.
