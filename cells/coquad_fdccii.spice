@@ -159,12 +159,12 @@ xcomp_n con VSS sky130_fd_pr__cap_mim_m3_1 w=16.6 l=16.6
 * copy takes the same from ZP while xzp restores it. An nmos copy matches three times
 * better than the lvt pmos that the headroom of a direct drain sense would need.
 xfop sp op XP VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ weak inversion for a low X impedance in both modes
-xxp1 XP vbn VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 15 uA class-A sink, raised from 5 uA for the X margin at fast and hot; the reference unit's w/l at the kit's longest l, for the Z current match
-xxp2 XP vbn VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xxp3 XP vbn VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xxp4 XP vbn VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xxp5 XP vbn VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xxp6 XP vbn VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xxp1 XP vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=20 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ 15 uA class-A sink, raised from 5 uA for the X margin at fast and hot; l=20 for the Z current match, 10 % under the reference's w/l because a long unit carries more and the 5 uA left for the copy sets its lag
+xxp2 XP vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=20 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xxp3 XP vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=20 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xxp4 XP vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=20 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xxp5 XP vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=20 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xxp6 XP vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=20 ad=1.305 as=1.305 pd=9.58 ps=9.58
 xsp1 sp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=16.67 l=20 ad=4.834 as=4.834 pd=33.92 ps=33.92 $ 20 uA, the sink plus 5 uA of standing copy current; longest l at the unit's w/l, for the Z current match
 xsp2 sp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=16.67 l=20 ad=4.834 as=4.834 pd=33.92 ps=33.92
 xsp3 sp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=16.67 l=20 ad=4.834 as=4.834 pd=33.92 ps=33.92
@@ -191,12 +191,12 @@ xmp2 mp CMC VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps
 
 * side n
 xfon sn on XN VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xxn1 XN vbn VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xxn2 XN vbn VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xxn3 XN vbn VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xxn4 XN vbn VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xxn5 XN vbn VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xxn6 XN vbn VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xxn1 XN vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=20 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xxn2 XN vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=20 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xxn3 XN vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=20 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xxn4 XN vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=20 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xxn5 XN vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=20 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xxn6 XN vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=20 ad=1.305 as=1.305 pd=9.58 ps=9.58
 xsn1 sn vbp VDD VDD sky130_fd_pr__pfet_01v8 w=16.67 l=20 ad=4.834 as=4.834 pd=33.92 ps=33.92
 xsn2 sn vbp VDD VDD sky130_fd_pr__pfet_01v8 w=16.67 l=20 ad=4.834 as=4.834 pd=33.92 ps=33.92
 xsn3 sn vbp VDD VDD sky130_fd_pr__pfet_01v8 w=16.67 l=20 ad=4.834 as=4.834 pd=33.92 ps=33.92

@@ -415,7 +415,7 @@ pin VG m3 $center 79.5
 
 # x sinks, the second row with its tracks swapped so that XP and XN take turns beside the gate
 set x_vss {51.8 188.2}
-bank xs nfet_01v8 5 20 21.4 $center $sinks_y {DABBAABD DBAABBAD} {A {XP vbn VSS} B {XN vbn VSS}} \
+bank xs nfet_01v8 4.5 20 21.4 $center $sinks_y {DABBAABD DBAABBAD} {A {XP vbn VSS} B {XN vbn VSS}} \
     [list VSS $x_vss XP {50.2 110.0} XN {189.8 130.0} vbn 119.0] orders {{XP VSS XN} {XN VSS XP}}
 jog VSS 103.0 [list {*}$vss_edge {*}$x_vss]
 pin XP m3 50.2 110.0
