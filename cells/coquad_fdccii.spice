@@ -159,12 +159,12 @@ xcomp_n con VSS sky130_fd_pr__cap_mim_m3_1 w=16.6 l=16.6
 * copy takes the same from ZP while xzp restores it. An nmos copy matches three times
 * better than the lvt pmos that the headroom of a direct drain sense would need.
 xfop sp op XP VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ weak inversion for a low X impedance in both modes
-xxp1 XP vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=20 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ 15 uA class-A sink, raised from 5 uA for the X margin at fast and hot; l=20 for the Z current match, 10 % under the reference's w/l because a long unit carries more and the 5 uA left for the copy sets its lag
-xxp2 XP vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=20 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xxp3 XP vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=20 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xxp4 XP vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=20 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xxp5 XP vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=20 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xxp6 XP vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=20 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xxp1 XP vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4.63 l=20 ad=1.343 as=1.343 pd=9.84 ps=9.84 $ 15 uA class-A sink, raised from 5 uA for the X margin at fast and hot; l=20 for the Z current match, w set so that the copy keeps its 5 uA, because a long unit carries more than its 3/12 reference at the same w/l and the copy current sets its lag
+xxp2 XP vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4.63 l=20 ad=1.343 as=1.343 pd=9.84 ps=9.84
+xxp3 XP vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4.63 l=20 ad=1.343 as=1.343 pd=9.84 ps=9.84
+xxp4 XP vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4.63 l=20 ad=1.343 as=1.343 pd=9.84 ps=9.84
+xxp5 XP vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4.63 l=20 ad=1.343 as=1.343 pd=9.84 ps=9.84
+xxp6 XP vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4.63 l=20 ad=1.343 as=1.343 pd=9.84 ps=9.84
 xsp1 sp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=16.67 l=20 ad=4.834 as=4.834 pd=33.92 ps=33.92 $ 20 uA, the sink plus 5 uA of standing copy current; longest l at the unit's w/l, for the Z current match
 xsp2 sp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=16.67 l=20 ad=4.834 as=4.834 pd=33.92 ps=33.92
 xsp3 sp vbp VDD VDD sky130_fd_pr__pfet_01v8 w=16.67 l=20 ad=4.834 as=4.834 pd=33.92 ps=33.92
@@ -181,22 +181,22 @@ xcp1 ZP sp VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.
 xcp2 ZP sp VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcp3 ZP sp VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcp4 ZP sp VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xzp1 ZP vbp VDD VDD sky130_fd_pr__pfet_01v8 w=16.67 l=20 ad=4.834 as=4.834 pd=33.92 ps=33.92 $ 10 uA, the standing copy plus the Z common-mode sink; longest l at the unit's w/l, for the Z current match
+xzp1 ZP vbp VDD VDD sky130_fd_pr__pfet_01v8 w=16.67 l=20 ad=4.834 as=4.834 pd=33.92 ps=33.92 $ 10 uA, the standing copy plus the Z common-mode sink; as the follower sources
 xzp2 ZP vbp VDD VDD sky130_fd_pr__pfet_01v8 w=16.67 l=20 ad=4.834 as=4.834 pd=33.92 ps=33.92
 xzp3 ZP vbp VDD VDD sky130_fd_pr__pfet_01v8 w=16.67 l=20 ad=4.834 as=4.834 pd=33.92 ps=33.92
 xzp4 ZP vbp VDD VDD sky130_fd_pr__pfet_01v8 w=16.67 l=20 ad=4.834 as=4.834 pd=33.92 ps=33.92
 xkzp ZP CMC mp VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmp1 mp CMC VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ nine times the CMFB output unit's area at its w/l; on a Z node, so only the Z common-mode loop pays
-xmp2 mp CMC VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmp1 mp CMC VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=12 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 7.5 times the CMFB output unit's area, w for its current so the Z CMFB keeps its range; on a Z node, so only the Z common-mode loop pays
+xmp2 mp CMC VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * side n
 xfon sn on XN VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xxn1 XN vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=20 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xxn2 XN vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=20 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xxn3 XN vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=20 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xxn4 XN vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=20 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xxn5 XN vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=20 ad=1.305 as=1.305 pd=9.58 ps=9.58
-xxn6 XN vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4.5 l=20 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xxn1 XN vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4.63 l=20 ad=1.343 as=1.343 pd=9.84 ps=9.84
+xxn2 XN vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4.63 l=20 ad=1.343 as=1.343 pd=9.84 ps=9.84
+xxn3 XN vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4.63 l=20 ad=1.343 as=1.343 pd=9.84 ps=9.84
+xxn4 XN vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4.63 l=20 ad=1.343 as=1.343 pd=9.84 ps=9.84
+xxn5 XN vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4.63 l=20 ad=1.343 as=1.343 pd=9.84 ps=9.84
+xxn6 XN vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4.63 l=20 ad=1.343 as=1.343 pd=9.84 ps=9.84
 xsn1 sn vbp VDD VDD sky130_fd_pr__pfet_01v8 w=16.67 l=20 ad=4.834 as=4.834 pd=33.92 ps=33.92
 xsn2 sn vbp VDD VDD sky130_fd_pr__pfet_01v8 w=16.67 l=20 ad=4.834 as=4.834 pd=33.92 ps=33.92
 xsn3 sn vbp VDD VDD sky130_fd_pr__pfet_01v8 w=16.67 l=20 ad=4.834 as=4.834 pd=33.92 ps=33.92
@@ -218,7 +218,7 @@ xzn2 ZN vbp VDD VDD sky130_fd_pr__pfet_01v8 w=16.67 l=20 ad=4.834 as=4.834 pd=33
 xzn3 ZN vbp VDD VDD sky130_fd_pr__pfet_01v8 w=16.67 l=20 ad=4.834 as=4.834 pd=33.92 ps=33.92
 xzn4 ZN vbp VDD VDD sky130_fd_pr__pfet_01v8 w=16.67 l=20 ad=4.834 as=4.834 pd=33.92 ps=33.92
 xkzn ZN CMC mn VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmn1 mn CMC VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmn2 mn CMC VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmn1 mn CMC VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmn2 mn CMC VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 .ends coquad_fdccii

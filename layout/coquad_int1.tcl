@@ -415,7 +415,7 @@ pin VG m3 $center 79.5
 
 # x sinks, the second row with its tracks swapped so that XP and XN take turns beside the gate
 set x_vss {51.8 188.2}
-bank xs nfet_01v8 4.5 20 21.4 $center $sinks_y {DABBAABD DBAABBAD} {A {XP vbn VSS} B {XN vbn VSS}} \
+bank xs nfet_01v8 4.63 20 21.4 $center $sinks_y {DABBAABD DBAABBAD} {A {XP vbn VSS} B {XN vbn VSS}} \
     [list VSS $x_vss XP {50.2 110.0} XN {189.8 130.0} vbn 119.0] orders {{XP VSS XN} {XN VSS XP}}
 jog VSS 103.0 [list {*}$vss_edge {*}$x_vss]
 pin XP m3 50.2 110.0
@@ -506,7 +506,7 @@ foreach net {op on} side {1 -1} edge $vss_edge trunk {45.0 195.0} {
 # x and z common-mode sinks, under their cascodes
 bank cmx nfet_01v8 2 4 5.4 $center $cm_y {DbaabD} {b {gb XCMC VSS} a {ga XCMC VSS}} \
     [list VSS $vss_edge gb 102.3 ga 137.7 XCMC {99.0 141.0}] order {gb VSS ga}
-bank cmz nfet_01v8 6 12 13.4 $center [+ $cm_y 6.4] {DnppnD} {n {mn CMC VSS} p {mp CMC VSS}} \
+bank cmz nfet_01v8 5 12 13.4 $center [+ $cm_y 6.9] {DnppnD} {n {mn CMC VSS} p {mp CMC VSS}} \
     [list VSS $vss_edge mp 105.7 mn 134.3 CMC {98.0 142.0}] order {mp VSS mn}
 bank kl nfet_01v8_lvt 8 2 3.4 104.0 $casc_y {Dgz} {g {fb XCMC gb} z {ZP CMC mp}} \
     [list VSS 100.6 fb 97.0 gb 102.3 mp 105.7 ZP $zp_x XCMC 99.0 CMC 98.0] order {fb gb VSS mp ZP} gates {XCMC top CMC bottom}
