@@ -193,3 +193,155 @@ at +50 mV at code 38.
 The cells were not changed. The degeneration needs an X loop whose speed varies less between
 ff_cold and ss_hot, or more Q at ff_cold from elsewhere, before the legs can be taken. The rows stay
 on the pending list.
+
+Third attempt
+-------------
+
+The third attempt started from the conveyor with the X sinks at 4.5/20 um, which keeps the 5 uA of
+standing copy current and the Z copy lag of the 3/12 reference, and with R2 at l=3.8 um. The legs
+went back in the same form (one res_high_po leg of w=2.85 um a pair device), and the legs, tails,
+fold sinks and X compensation were sized again. Every figure below comes from a single run on the
+schematic (signoff sim with --schematic, --samples 0 except for the offset and CMRR over the 40
+fixed-seed samples at tt, 2026-12-24). The stability runs are at ff_cold and the powerup runs at
+ss_hot, both at 85 C and 1.89 V. Resistances are scaled by length from 7.2 kOhm at l=62 um (legs)
+and 14.8 kOhm at l=31 um (zero resistors), and capacitances by area from 0.56 pF at 16.6 um.
+
+With the copy current restored, the trimmed response at ss_hot fits again. The 50 mV rows are then
+bound from two sides. A slower X loop (a larger capacitor, or more tail current with a capacitor
+large enough for the margin) brings back a real pole near 4.1 to 4.2 MHz in the 50 mV responses at
+ss_hot, which the fit refuses, and costs HP gain at 10 MHz. A faster one loses X margin at ff_cold.
+At 0.39 pF the margin peaks near 24 kOhm of zero resistance while the HP gain hardly moves.
+
+.. list-table:: Legs and compensation, with 15 uA tails and fourteen fold units unless noted
+   :header-rows: 1
+
+   * - Legs
+     - Compensation
+     - 50 mV rows
+     - X margin, ff_cold, 85 C, 1.89 V (deg)
+     - HP gain at 10 MHz, ss_hot, 85 C, 1.89 V (dB)
+   * - 9.3 kOhm
+     - 0.43 pF, 23.9 kOhm
+     - met at tt, ss_cold, ff_cold, ss_hot fit refused at +50 mV (4.11 MHz)
+     - 68.2
+     - -3.27
+   * - 9.3 kOhm
+     - 0.40 pF, 26.3 kOhm
+     - met at tt, ss_cold, ff_cold, ss_hot fit refused at +50 mV (4.20 MHz)
+     - 65.4
+     - -3.06
+   * - 9.3 kOhm
+     - 0.39 pF, 18.1 kOhm
+     - met at ss_hot, other corners not run
+     - 61.9
+     - -2.81
+   * - 9.3 kOhm
+     - 0.39 pF, 21.5 kOhm
+     - met at every corner
+     - 63.2
+     - -2.88
+   * - 9.3 kOhm
+     - 0.39 pF, 23.9 kOhm
+     - met at every corner
+     - 63.6
+     - -2.91
+   * - 9.3 kOhm
+     - 0.39 pF, 26.3 kOhm
+     - met at ss_hot, other corners not run
+     - 63.4
+     - -2.91
+   * - 9.3 kOhm
+     - 0.39 pF, 28.6 kOhm
+     - met at every corner
+     - 62.6
+     - -2.90
+   * - 10.4 kOhm
+     - 0.34 pF, 23.9 kOhm
+     - met at ss_hot, other corners not run
+     - 61.0
+     - -2.74
+   * - 9.3 kOhm, 16.25 uA tails, fifteen fold units
+     - 0.41 pF, 23.9 kOhm
+     - met at ss_hot, other corners not run
+     - 65.2
+     - -3.02
+   * - 9.3 kOhm, 17.5 uA tails, sixteen fold units
+     - 0.43 pF, 26.3 kOhm
+     - ss_hot fit refused at +50 mV (4.12 MHz)
+     - 65.4
+     - not run
+
+The best case is 9.3 kOhm legs (l=80 um), 15 uA tails (twelve units), fourteen fold units a side
+and 0.39 pF (13.8 um) behind 23.9 kOhm (w=0.69 um, l=50 um). The tail and fold units keep the w and
+l of their own references, so they carry their nominal share like the units they replace. It meets
+every 50 mV row and both trim rows at the four corners and keeps the X margin, HP gain, offset,
+CMRR, THD, supply and tail headroom, but it misses the dynamic range by 0.34 dB.
+
+.. list-table:: Best case
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_cold
+     - ss_hot
+   * - f0 after trim (MHz), Q
+     - 0.994, 0.676
+     - 0.991, 0.682
+     - 0.992, 0.665
+     - 1.006, 0.697
+   * - f0 at -50 / +50 mV (MHz)
+     - 0.998 / 1.007
+     - 0.993 / 1.006
+     - 0.997 / 1.008
+     - 1.010 / 1.019
+   * - Q at -50 / +50 mV
+     - 0.676 / 0.676
+     - 0.683 / 0.680
+     - 0.666 / 0.664
+     - 0.696 / 0.696
+   * - LP gain at 100 kHz, -50 / +50 mV (dB)
+     - -0.31 / -0.32
+     - -0.26 / -0.32
+     - -0.33 / -0.37
+     - -0.29 / -0.31
+   * - f0 at -10 / +10 mV (MHz)
+     - 0.995 / 0.997
+     - 0.991 / 0.994
+     - 0.993 / 0.995
+     - 1.008 / 1.010
+
+The other rows read as follows. The X margin is 63.6 degrees at ff_cold, 85 C, 1.89 V, with no
+operating point that fell back to a transient one, and the HP gain at 10 MHz is -2.91 dB at ss_hot,
+85 C, 1.89 V. The offset is -11.8 to +11.6 mV around a 3.91 mV sigma, the worst CMRR 53.1 dB, the
+THD at LP -74.7 dB and the supply 0.658 mA at tt. At ss_cold and code 38 the tails keep 0.41 V of
+source-drain voltage (0.38 V at +50 mV) against 0.19 V of saturation voltage. The dynamic range is
+59.66 dB, with 262 uV of LP noise and a largest clean input of 0.713 Vpp. The legs, tails and fold
+sinks add about 16,000 um2 of drawn area over both conveyors (sixteen legs, thirty-two tail units
+and sixteen fold units, less the smaller capacitors), an estimate from the device areas with the
+spacing of the present banks.
+
+The dynamic range is lost to the X sinks, not to the legs. The present cell without legs reads 57.6
+dB (221 uV, 0.473 Vpp), and with its X sinks back at 5/20 um it reads 64.1 dB with the full 1 Vpp.
+The THD at LP of the best case is -27.2 and -34.9 dB at 1 and 0.8 Vpp, and -26.9 and -34.6 dB with
+11.6 kOhm legs or with 17.5 uA tails, while X sinks of 4.75/20 um give 61.55 dB (0.887 Vpp) and 5/20
+um 62.6 dB (1 Vpp). With 4.75/20 um the legs keep the ss_hot fit (f0 1.027 MHz at +50 mV, the trim
+landing 1.2 % high) and 64.8 degrees of X margin, and with 5/20 um the fit is refused again at -50
+mV (4.14 MHz).
+
+The scratch sweep at tt finds Z1 40 mV below VCM with the X sinks at 4.5/20 um and 5 mV above it
+with 5/20 um, both with the legs. This points to the Z common-mode loop running out of range,
+because its sinks are left only the 10 uA of the Z sources less the full 5 uA of the copy.
+
+The best case with X sinks of 4.75/20 um meets every row that was run. The 50 mV rows hold at the
+four corners (f0 at most 1.014 MHz at tt, ss_cold and ff_cold and 1.027 MHz at ss_hot, Q 0.669 to
+0.705, LP gain -0.25 to -0.36 dB), and so do the trim rows (f0 0.996 to 1.012 MHz, Q 0.670 to
+0.707). The X margin is 64.8 degrees, the HP gain -2.94 dB, the dynamic range 61.55 dB, the offset
+-11.7 to +11.5 mV, the worst CMRR 53.1 dB, the THD -78.8 dB and the supply 0.658 mA, and the tails
+keep 0.38 V at ss_cold and +50 mV. Z1 still sits 17 mV below VCM at tt. The price is in the copy,
+whose lag from the model bench rises from the 16.8 ns of the present cell to 18.3 ns at tt and from
+19.3 to 20.9 ns at ss_hot.
+
+The cells were not changed. The X sinks were sized for the copy current, so their size, together
+with the Z sources or Z common-mode sinks that set the range of the Z common-mode loop, must be
+settled before the legs are taken. The rows stay on the pending list.
