@@ -345,3 +345,13 @@ whose lag from the model bench rises from the 16.8 ns of the present cell to 18.
 The cells were not changed. The X sinks were sized for the copy current, so their size, together
 with the Z sources or Z common-mode sinks that set the range of the Z common-mode loop, must be
 settled before the legs are taken. The rows stay on the pending list.
+
+The long units were then sized for the current of their reference units (X sinks 4.63/20 um, Z
+common-mode sinks 5/12 um, see the note on the Z copy current), which gives the Z CMFB its range
+back. The best case of the third attempt on those cells, on the schematic (signoff sim with
+--schematic, 2026-12-24), meets every 50 mV row at the four corners: f0 0.994 to 1.022 MHz, Q 0.667
+to 0.701 and LP gain -0.24 to -0.36 dB. The X margin is 64.1 degrees at ff_cold, 85 C and 1.89 V,
+the HP gain at 10 MHz -2.92 dB at ss_hot, 85 C and 1.89 V, and the dynamic range 62.6 dB at tt
+(262 uV). It is not taken yet, because coquad_int1 must first be drawn with the legs, the added tail
+and fold units and the new compensation (about 16,000 um2 more), and the drawn core's wire may take
+the 0.08 dB of HP gain that the schematic leaves. The rows stay on the pending list until then.
