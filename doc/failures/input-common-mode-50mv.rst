@@ -355,3 +355,13 @@ the HP gain at 10 MHz -2.92 dB at ss_hot, 85 C and 1.89 V, and the dynamic range
 (262 uV). It is not taken yet, because coquad_int1 must first be drawn with the legs, the added tail
 and fold units and the new compensation (about 16,000 um2 more), and the drawn core's wire may take
 the 0.08 dB of HP gain that the schematic leaves. The rows stay on the pending list until then.
+
+The best case was then drawn in coquad_int1 (legs beside their pair wells, twelve tail units and
+fourteen fold units, the new compensation; 108,793 um2 against 93,951 um2, DRC and LVS clean by
+signoff run of the drawn cell's configuration, 2026-12-24). On the extracted core the X margin is
+63.0 degrees at ff_cold, 85 C and 1.89 V, but the HP gain at 10 MHz at ss_hot, 85 C and 1.89 V is
+-2.988 dB against -3 dB, and the crossing with high passives at 85 C, which read 0.5 dB below
+ss_hot on the cells without legs, would miss it. The legs slow the X loop at slow and hot corners
+more than at fast and cold ones, so the capacitor that keeps the margin at fast corners costs the
+HP bandwidth at slow ones. Three attempts are recorded, and the 50 mV rows stay on the pending list
+with the figures of the sign-off run.
