@@ -5,8 +5,8 @@ xcz ZP ZN VCM CMO VDD VSS IBC coquad_cmfb
 xcx XP XN VCM XCMO VDD VSS IBX coquad_cmfb
 
 * R2, halves mirrored about mid so both ends see the same junctions
-xrp XP VG mid VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=3.8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 39 % above R1, which centres Q after trim near 0.71 with the follower and copy lag and the drawn C1
-xrn XN VG mid VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=3.8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrp XP VG mid VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=4.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 47 % above R1, which puts Q after trim near 0.69 with the follower and copy lag and the drawn C1; at l=3.8 the fit of code 48 at ff_cold on the drawn core failed
+xrn XN VG mid VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=4.0 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * 8 units of 1.25 pF per side, bottom plate on VSS
 xcp0 ZP VSS sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85
