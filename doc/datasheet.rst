@@ -128,7 +128,7 @@ Pins
      - 0.5 V, high impedance (see below)
 
 The VREF current and the IBIAS pin voltage are operating-point figures of the thd testbench in the
-run build/final_run_coquad (.ci/run on a clean clone, 2026-12-24), with the extracted core.
+run build/final_run_coquad (.ci/run on a clean clone, 2026-12-25), with the extracted core.
 
 Operating conditions
 --------------------
@@ -182,9 +182,9 @@ driven through 1 kOhm and each output loaded with 2 pF, which stands for the nex
 
 The input common-mode window is VCM +/- 10 mV. Outside it the (YA, XS) input pairs of the first
 conveyor, which compare the input with the X common mode held at VCM, lose gm in weak inversion and
-move f0. At 50 mV below and above VCM the trimmed f0 was 1.098 and 1.146 MHz at tt, Q 0.626 and
-0.628, and the LP gain at 100 kHz fell by 1.33 and 1.30 dB (trim_cm50 bench, .ci/run on a clean clone, 2026-12-24). At ss_hot
-and ss_cold the response 50 mV above VCM carries a real pole near 3.6 to 3.9 MHz. The rows for
+move f0. At 50 mV below and above VCM the trimmed f0 was 1.096 and 1.143 MHz at tt, Q 0.644 and
+0.647, and the LP gain at 100 kHz fell by 1.39 and 1.36 dB (trim_cm50 bench, .ci/run on a clean clone, 2026-12-25). At ss_hot
+and ss_cold the response 50 mV above VCM carries a real pole near 3.5 to 3.6 MHz. The rows for
 +/- 50 mV are not met and are listed as open.
 
 Power-up
@@ -212,7 +212,7 @@ estimated 60 fF of wiring. Inside the filter VCM drives only gates.
 
 The vcm_load testbench draws a DC current from the pin at code 32 and measures the shift. VCM moves
 by 38.2 mV per uA drawn, and 0.262 uA moves it by 10 mV, the whole input common-mode window
-(.ci/run on a clean clone, 2026-12-24). The string's resistor values give the same 38.2 kOhm. The load
+(.ci/run on a clean clone, 2026-12-25). The string's resistor values give the same 38.2 kOhm. The load
 limit of the pin is therefore 0.26 uA DC at typical. The driver of INP and INN must take VCM into a
 gate (for example the reference input of its common-mode feedback) and draw no DC current from it.
 
@@ -311,9 +311,9 @@ Temperature and re-trim
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 A kept code holds f0 only at the temperature of its trim, because the triode conductance falls as
-the die warms. The drift testbench trims at 27 C and runs the kept code (39) at -40, 27 and 85 C,
-where f0 was 1.284, 1.003 and 0.841 MHz at tt. That is -0.35 %/K over the range on average, -0.42
-%/K below 27 C and -0.28 %/K above (drift bench, .ci/run on a clean clone, 2026-12-24). The trim leaves up
+the die warms. The drift testbench trims at 27 C and runs the kept code (38) at -40, 27 and 85 C,
+where f0 was 1.277, 1.001 and 0.840 MHz at tt. That is -0.35 %/K over the range on average, -0.41
+%/K below 27 C and -0.28 %/K above (drift bench, .ci/run on a clean clone, 2026-12-25). The trim leaves up
 to 1.6 % of the 3 % window, so the code must be trimmed again whenever the die temperature has moved
 by more than 3 K since the last trim.
 
@@ -323,10 +323,10 @@ Tuning range and step
 .. figure:: f0_vs_code.png
 
    f0 against code at the four corners, from the real-number model with the parameters that its
-   block decks measured at each corner (model, make sweep, 2026-12-24).
+   block decks measured at each corner (model, make sweep, 2026-12-25).
 
 The string gives coarse steps below code 6 and above code 59 and a fine segment in between, whose
-steps near 1 MHz are 2.4 to 3.2 % of f0, so the kept code lies within 1.6 % of the target. The
+steps near 1 MHz are 2.2 to 3.1 % of f0, so the kept code lies within 1.6 % of the target. The
 nearest code of each corner is listed in the model sweep (Model sweep, Nearest code to 1 MHz). The model agrees with the
 transistors within 2 % (row model_f0) at the kept code and at codes 16 and 48 of every corner.
 
@@ -380,14 +380,14 @@ Responses
 .. figure:: coquad_responses.png
 
    Magnitude of the LP, BP and HP responses at the four corners, each at the code that the trim
-   kept. Extracted core, run build/final_run_coquad (.ci/run on a clean clone, 2026-12-24).
+   kept. Extracted core, run build/final_run_coquad (.ci/run on a clean clone, 2026-12-25).
 
-At the kept codes of this run the low-pass gain is -0.13 to -0.15 dB at 10 kHz. The band-pass
-peak is 1.13 to 1.25 (1.1 to 1.9 dB) over the corners, above the ideal unity. The high-pass gain
-peaks at 1.14 to 1.22 between 2.1 and 2.8 MHz and falls off above about 5 MHz, where the bandwidth
+At the kept codes of this run the low-pass gain is -0.19 to -0.21 dB at 10 kHz. The band-pass
+peak is 1.14 to 1.26 (1.1 to 2.0 dB) over the corners, above the ideal unity. The high-pass gain
+peaks at 1.14 to 1.23 between 2.0 and 2.7 MHz and falls off above about 5 MHz, where the bandwidth
 of the X1 loop and of the output buffer limits it. With fast transistors, high passives, 85 C and
-1.89 V, a combination outside the four corners, the high-pass gain at 10 MHz was -2.86 dB in a
-crossing run (make crossings, 2026-12-24).
+1.89 V, a combination outside the four corners, the high-pass gain at 10 MHz was -2.82 dB in a
+crossing run (make crossings, 2026-12-25).
 
 Blockers above f0
 ~~~~~~~~~~~~~~~~~
@@ -396,9 +396,9 @@ The blocker testbench adds an 800 mVpp differential tone at 3 MHz to a 100 mVpp 
 at the trimmed code. The filter does not yet carry such a blocker. Each X output of the conveyors
 can deliver only 5 uA more than its standing current into the triode resistor before its Z copy
 cuts off, and above f0 the high-pass node follows the input, so a blocker larger than about
-0.45 Vpp clips. At tt the THD of the blocker at HP was -17.9 dB and the LP gain of the 100 kHz tone
-fell by 3.92 dB, and at ss_cold -14.2 dB and 5.83 dB (blocker bench, .ci/run on a clean clone,
-2026-12-24), against rows of -40 dB and 0.5 dB that are listed as open. The X compensation with its
+0.45 Vpp clips. At tt the THD of the blocker at HP was -20.4 dB and the LP gain of the 100 kHz tone
+fell by 3.53 dB, and at ss_cold -15.2 dB and 5.61 dB (blocker bench, .ci/run on a clean clone,
+2026-12-25), against rows of -40 dB and 0.5 dB that are listed as open. The X compensation with its
 series resistor made the clipping harsher: with the plain 0.85 pF capacitor the same bench gave
 -23.2 dB and 4.61 dB at tt (signoff sim, 2026-12-24). No blocker level at which both rows
 are met has been measured yet.
@@ -407,10 +407,10 @@ Noise and dynamic range
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 The noise testbench runs .noise of the differential LP output at the trimmed code. From 1 kHz to
-20 MHz the output noise is 239 uV rms at tt and 243 uV rms at ss_hot. The density is 323 nV/rtHz at
+20 MHz the output noise is 218 uV rms at tt and 220 uV rms at ss_hot. The density is 323 nV/rtHz at
 10 kHz and 133 nV/rtHz at 1 MHz at tt. A 1 Vpp differential input at 100 kHz stays under 1 % THD at
-LP, so the dynamic range is 1 Vpp in rms over the integrated noise, 63.4 dB at tt (noise bench,
-.ci/run on a clean clone, 2026-12-24). The res_high_po pieces of the DAC string
+LP, so the dynamic range is 1 Vpp in rms over the integrated noise, 64.2 dB at tt (noise bench,
+.ci/run on a clean clone, 2026-12-25). The res_high_po pieces of the DAC string
 make their thermal noise in this simulation: the noise at the VCM tap is 1.000 times the thermal
 noise of its source resistance.
 
@@ -421,27 +421,27 @@ Offset and Q over mismatch
 
    Differential low-pass output offset at code 32 in 40 mismatch samples at tt, with the mean, the
    mean plus and minus three standard deviations and the limits. Extracted core, run
-   build/final_run_coquad (.ci/run on a clean clone, 2026-12-24).
+   build/final_run_coquad (.ci/run on a clean clone, 2026-12-25).
 
-In this run the samples lie between -9.4 and 8.8 mV, with a mean of 0.8 mV and a sigma of
-4.7 mV, so the mean plus three sigma is 14.8 mV against the 15 mV limit. The drawn layout assigns
-the draws to the devices, and this set of draws sits close to the limit (see the LP offset shares).
+In this run the mean is -0.8 mV and the sigma 3.1 mV, so the mean minus and plus three sigma is
+-10.0 to +8.5 mV against the 15 mV limit. The drawn layout assigns the draws to the devices, and
+the measured shares (LP offset shares) give about the same sigma for any draw.
 
 .. figure:: coquad_q_mismatch.png
 
    Q after trim in the same 40 samples, with the limits of 0.64 and 0.78. Extracted core, run
-   build/final_run_coquad (.ci/run on a clean clone, 2026-12-24).
+   build/final_run_coquad (.ci/run on a clean clone, 2026-12-25).
 
 Error budget
 ------------
 
 The trim takes out every error that scales R1 R2 C1 C2 together. f0 after trim then carries half
-the code step (1.2 to 1.6 % over the corners, from the model sweep), half an LSB of the meter
-(0.125 %) and the shift with the input common mode held 10 mV off VCM (up to 1.47 % at ss_cold on
-transistors). The worst measured case is 2.8 % (ss_cold, +10 mV) against the 3 % window. Q is not trimmed. Its systematic
-terms (follower and copy lag, node capacitance, coupling) add up to about +15 % at tt and are taken
-back by the length ratio of R2 to R1. Of the 1.2 % sigma of Q over 40 samples, the triode pairs
-account for 0.5 % and the MIM ratio for under 0.01 %. The split, term by term and corner by corner,
+the code step (1.1 to 1.6 % over the corners, from the model sweep), half an LSB of the meter
+(0.125 %) and the shift with the input common mode held 10 mV off VCM (up to 1.60 % at ss_cold on
+transistors). The worst measured case is 2.98 % (ss_cold, +10 mV, .ci/run on a clean clone,
+2026-12-25) against the 3 % window. Q is not trimmed. Its systematic terms (follower and copy lag,
+node capacitance, coupling) add up to about +14 % at tt and are taken back by the length ratio of
+R2 to R1. Of the 1.3 % sigma of Q over 40 samples, the triode pairs account for 0.47 % and the MIM ratio for under 0.01 %. The split, term by term and corner by corner,
 is in the error budget (Error budget of f0 and Q after trim).
 
 Layout

@@ -9,7 +9,7 @@ C1/C2 in full.
 
 The figures below come from two sources. The model terms were computed by ``python3
 model/budget.py``, which runs the real-number model with the parameters that its block decks
-measured at each corner (``make sweep``, 2026-12-24) and sets one term at a time to its ideal value
+measured at each corner (``make sweep``, 2026-12-25, on the present cells) and sets one term at a time to its ideal value
 or shifts it by one sigma of the kit's mismatch. The 40-sample figure comes from the last
 sign-off run of the filter. The generated table is at the end.
 
@@ -24,14 +24,14 @@ f0
      - Share
      - Source
    * - DAC step, half the step at the kept code
-     - 1.2 to 1.6 %
-     - model sweep; 1.6 % at ss_cold, where the step is 3.2 %
+     - 1.1 to 1.6 %
+     - model sweep; 1.6 % at ss_cold, where the step is 3.1 %
    * - meter resolution, half an LSB of f0_error
      - 0.125 %
      - the trim interface (LSB 0.25 % of the target)
    * - input common mode 10 mV off VCM after trim
-     - up to 1.5 %
-     - trim bench, rows f0_cm_low and f0_cm_high, 1.47 % at ss_cold and 1.22 % at ff_cold
+     - up to 1.6 %
+     - trim bench, rows f0_cm_low and f0_cm_high, 1.60 % at ss_cold and 1.20 % at ff_cold
    * - capacitor ratio C1/C2
      - none after trim
      - the trim takes out the product C1 C2
@@ -39,21 +39,20 @@ f0
      - none after trim
      - the trim takes out the product R1 R2
    * - total, worst-case sum
-     - 3.2 %
-     - against 3 %; 2.8 % measured at ss_cold with +10 mV
+     - 3.3 %
+     - against 3 %; 2.98 % measured at ss_cold with +10 mV
 
 The DAC step and the meter's half LSB are the trim's own error and add to at most 1.7 %. The
 input common-mode term is larger than the 0.3 % that the plan allotted to it. It is largest at the
 cold corners and it was not split further into its causes. The three terms do not reach their
-worst together: at ss_cold the kept code sat 1.3 % high and the input common mode 10 mV high added
-1.47 %, which gave 1.028 MHz against the 1.03 MHz limit. The transistor trim of the last sign-off
-run (.ci/run on a clean clone, 2026-12-24, with the X compensation's series resistor) kept f0
-between 0.990 and 1.015 MHz at the four corners, and the rows with the input common mode 10 mV off
-kept it between 0.989 and 1.024 MHz. The model terms were computed before that compensation change,
-which lowered Q after trim by about 3 % at tt.
+worst together, but nearly so at ss_cold: there the kept code sat 1.36 % high and the input common
+mode 10 mV high added 1.60 %, which gave 1.0298 MHz against the 1.03 MHz limit. The transistor trim
+of the last sign-off run (.ci/run on a clean clone, 2026-12-25) kept f0 between 1.000 and 1.014 MHz
+at the four corners, and the rows with the input common mode 10 mV off kept it between 1.002 and
+1.030 MHz.
 
 The model shows how far the circuit stands from the ideal equations before trim. At tt, the lag of
-the X followers and Z copies raises f0 by about 20 % against a lagless model, while the device
+the X followers and Z copies raises f0 by about 17 % against a lagless model, while the device
 and wire capacitance on the Z nodes, the coupling between YB and YC through the first conveyor's
 shared tail and the X node load lower it by 9, 6 and 6 %. The Z output resistance, the X gain and
 the Z copy ratio move it by under 2 % each. All of these are taken out by the trim.
@@ -69,41 +68,41 @@ Q
      - Share
      - Source
    * - X follower and Z copy lag
-     - +10.6 %
+     - +10.2 %
      - model, systematic
    * - Z node devices and wire
-     - +5.9 %
+     - +5.8 %
      - model, systematic
    * - YB to YC coupling
-     - +3.1 %
+     - +2.8 %
      - model, systematic
    * - X node load
-     - -2.8 %
+     - -3.4 %
      - model, systematic
    * - Z copy ratio
-     - -0.8 %
+     - -0.5 %
      - model, systematic
    * - Z output resistance (2.7 Mohm, about 75 R1)
      - -0.7 %
      - model, systematic
-   * - R2 drawn 1.54 times as long as R1
-     - about -19 %
+   * - R2 drawn 1.47 times as long as R1
+     - about -17 %
      - design, takes back the terms above
    * - triode mismatch R1/R2, one side
-     - 0.50 % sigma
+     - 0.47 % sigma
      - model with the kit's threshold mismatch of each half
    * - capacitor ratio C1/C2, one side
      - 0.006 % sigma
      - model with the kit's MIM area mismatch
    * - all mismatch, 40 samples
-     - 1.22 % sigma
+     - 1.30 % sigma
      - sign-off run, row q_mismatch
 
-The systematic terms add up to about +15 % at tt, and R2 is drawn 54 % longer than R1 to take
-them back. They vary little across the corners (the lag term spans 8.4 to 12.9 %, see the table below), so the transistors keep Q between
-0.677 and 0.700 after trim.
+The systematic terms add up to about +14 % at tt in the model, and R2 is drawn 47 % longer than R1
+to take them back. They vary little across the corners (the lag term spans 8.2 to 12.3 %, see the
+table below), so the transistors keep Q between 0.685 and 0.704 after trim (.ci/run on a clean clone, 2026-12-25).
 
-The triode pairs and the MIM units account for 0.50 % of the 1.22 % that the 40 samples show at
+The triode pairs and the MIM units account for 0.47 % of the 1.30 % that the 40 samples show at
 tt. The rest comes from terms that the model does not carry sample by sample: the gm ratio of the
 (YC, YB) and (YA, XS) pairs, the X1 against X2 common mode and the Z copy ratio of each integrator,
 which the plan budgets at 0.6, 0.5 and 0.7 % of Q. They were not measured one at a time. The

@@ -12,7 +12,9 @@ the 3 MHz tone at HP and moved the LP gain of the 100 kHz tone by -5.28 dB again
 A 300 mVpp blocker already gave -22.7 dB. The blocker bench of the sign-off, with the extracted
 coquad_int1, gave -23.2 dB and -4.61 dB at tt with the plain 0.85 pF compensation, and -17.9 dB and
 -3.92 dB once the compensation became 0.56 pF with its series resistor (.ci/run on a clean clone,
-2026-12-24). The cause of that change was not traced.
+2026-12-24). The cause of that change was not traced. On the present cells, with the Z chains at
+l=20 um and R2 at l=4.0 um, the same bench gives -20.4 dB and -3.53 dB at tt and -15.2 dB and
+-5.61 dB at ss_cold (.ci/run on a clean clone, 2026-12-25).
 
 Cause
 -----

@@ -19,14 +19,15 @@ area in every Z chain device of both conveyors.
 
 Fix
 ---
-Not taken yet. One attempt was run on the schematic (signoff sim of the offset, trim, stability,
-powerup and supply benches, 2026-12-24). The Z current chains of both conveyors were grown where the
-node can take the gate area. The X sinks, follower sources and Z sources keep the w/l of their reference units at
-the longest l that the kit's models accept (20 um, so 5/20 and 16.67/20 um), and the Z common-mode
-sinks went from 2/4 to 6/12 um. On the schematic at tt, 40 samples with the fixed seeds of the
-offset row, the LP offset sigma fell from 4.39 to 3.85 mV. Q after trim at tt moved from 0.658
-to 0.663, the X margin at ff_cold, 85 C and 1.89 V from 57.7 to 58.4 deg, and the supply
-current at tt is 0.601 mA.
+Taken in part. The Z current chains of both conveyors were grown where the node can take the gate
+area. The X sinks, follower sources and Z sources run at the longest l that the kit's models
+accept (20 um), and the Z common-mode sinks went from 2/4 to 5/12 um. The first cut kept the w/l of
+the reference units (5/20 and 16.67/20 um, Z common-mode sinks 6/12 um). On the schematic at tt, 40
+samples with the fixed seeds of the offset row, the LP offset sigma fell from 4.39 to 3.85 mV, and
+the shares came to 3.74 mV with the grown groups measured again. Long units do not carry the
+current of a short reference at the same w/l, so the X sinks are now 4.63/20 um and the Z
+common-mode sinks 5/12 um (note on the Z copy current). coquad_int1 was drawn again with the larger
+banks (93,951 um2 against 83,602 um2).
 
 Three further steps were tried on the schematic and taken back:
 
@@ -45,15 +46,6 @@ Three further steps were tried on the schematic and taken back:
      - X margin at ff_cold, 85 C and 1.89 V down to 49.9 deg and buffer margin down 5.7 deg,
        because the HP buffer's pair loads X1 at the X loop's crossover
 
-The shares come to 3.74 mV sigma against 3.0 mV, with the grown groups measured again and the
-others taken from the table of offset shares. The rest lies in the LP buffer, which can grow only as a cell of its own that leaves the HP buffer as it is, in the Z copies,
-whose area is bound by their lag, and in the fold and X common-mode sinks, which need more range
-in the X CMFB first. The shares total stays on the pending list.
-
-The grown chains wait for coquad_int1 to be drawn again with its X sink, p2 and common-mode banks
-about 12,000 um2 larger (an estimate from the bank geometry), because the drawn cell and its
-schematic must stay one circuit.
-
 The LP buffer was then split off as coquad_lpbuf, which only the LP output uses, so the HP
 buffer keeps its load on X1. Its pair is 600/2 um. Current sinks of nfet_01v8 take 10 uA of each
 16 uA pair half ahead of the 8/4 um mirror, whose gm then falls to a quarter of the pair's, and
@@ -67,3 +59,12 @@ gave 0.65 mV, but it put the mirror pole near 1 MHz. The LP response then no lon
 parasitic pole of the HP and BP outputs, and the model's f0 missed the transistors by 10.8 % at
 code 48 at ff_cold. With the sinks the LP loop crosses over near 10 MHz, as the other buffers do,
 and the same comparison gives 1.29 %.
+
+The shares of the final cells add to 3.23 mV (table of offset shares, ``make offset-shares``,
+2026-12-24 23:52), inside the plan's 3.6 mV and still above the 3.0 mV target (about 3.27 mV with R2 at its final l=4.0 um instead of the 3.8 um of that run, scaled by the length ratio). The two DDAs
+now give 1.79 and 1.81 mV, and within them the four pair groups 1.12 to 1.13 mV each. Two
+attempts are recorded, the grown chains and the LP buffer of its own. Sizing the long units for
+their references' current brought the copy current back to 5 uA, and with it the Z copy shares
+rose from 0.66 to 0.78 mV (xi1) and from 1.00 to 1.08 mV (xi2). What is left lies in the pfet_01v8_lvt pairs, whose gate area is bound
+by the X loop, and in the Z copies, whose area is bound by their lag, so the 3.0 mV needs a pair
+of a better-matched device type. The shares total stays on the pending list.

@@ -86,7 +86,7 @@ gives the trim procedure and interface, and doc/error_budget.rst splits the f0 a
 
 ## Results
 
-Figures from `.ci/run` on a clean clone with an empty HOME on 2026-12-24 (`make test`: unit tests,
+Figures from `.ci/run` on a clean clone with an empty HOME on 2026-12-25 (`make test`: unit tests,
 `signoff run` on signoff/coquad.toml and signoff/coquad_int1.toml), at the four corners of the
 locked limits (tt, ss_hot, ff_cold, ss_cold) and 40 fixed-seed mismatch samples at tt. "Extracted
 core" means that coquad_int1 was simulated from the netlist that Magic extracts from its layout
@@ -95,61 +95,64 @@ for every row of the filter. The full table is in doc/performance.rst and the da
 
 | figure | limit | value (worst) | status |
 |---|---|---|---|
-| f0 after trim | 0.97 to 1.03 MHz | 0.990 to 1.015 MHz | met, extracted core |
-| Q after trim | 0.64 to 0.78 | 0.661 to 0.679 | met, extracted core |
-| Q after trim, 40 samples | 0.64 to 0.78 | 0.648 to 0.683 | met, extracted core |
-| LP offset, mean +/- 3 sigma | 15 mV | -13.3 to 14.8 mV | met, extracted core |
-| THD at LP, 100 kHz, 200 mVpp | -46 dB | -80.5 dB (ss_cold) | met, extracted core |
-| THD stretch | -56 dB | -80.5 dB | met, stretch |
-| CMRR at 10 kHz, worst of 40 | 45 dB | 49.5 dB | met, extracted core |
-| supply current, tt | 0.7 mA | 0.602 mA | met, extracted core |
-| LP gain at 100 kHz after power-up, tt / all corners | -1 to 1 dB | -0.19 / -0.26 dB | met, extracted core |
-| LP gain at 10 MHz after power-up, tt / all corners | -25 dB | -44.8 / -37.6 dB | met, extracted core |
-| phase margin, X loops (ss_hot) | 55 deg | 72.0 deg | met, extracted core |
-| phase margin, X loops, every corner, 1.71 and 1.89 V, -40 and 85 C | 55 deg, and 60 deg (project row) | 63.1 deg (ff_cold, 85 C, 1.89 V) | met, extracted core |
+| f0 after trim | 0.97 to 1.03 MHz | 1.000 to 1.014 MHz | met, extracted core |
+| Q after trim | 0.64 to 0.78 | 0.685 to 0.704 | met, extracted core |
+| Q after trim, 40 samples | 0.64 to 0.78 | 0.674 to 0.710 | met, extracted core |
+| LP offset, mean +/- 3 sigma | 15 mV | -10.0 to 8.5 mV | met, extracted core |
+| THD at LP, 100 kHz, 200 mVpp | -46 dB | -77.9 dB (ss_cold) | met, extracted core |
+| THD stretch | -56 dB | -77.9 dB | met, stretch |
+| CMRR at 10 kHz, worst of 40 | 45 dB | 46.8 dB | met, extracted core |
+| supply current, tt | 0.7 mA | 0.618 mA | met, extracted core |
+| LP gain at 100 kHz after power-up, tt / all corners | -1 to 1 dB | -0.24 / -0.31 dB | met, extracted core |
+| LP gain at 10 MHz after power-up, tt / all corners | -25 dB | -46.0 / -38.5 dB | met, extracted core |
+| phase margin, X loops (ss_hot) | 55 deg | 71.4 deg | met, extracted core |
+| phase margin, X loops, every corner, 1.71 and 1.89 V, -40 and 85 C | 55 deg, and 60 deg (project row) | 62.3 deg (ff_cold, 85 C, 1.89 V) | met, extracted core |
 | DC operating points of the stability bench that fell back to a transient one | 0 | 0 | met, extracted core |
-| phase margin, CM loops (ss_hot) | 55 deg | 82.6 deg | met, extracted core |
-| phase margin, output buffers (ss_hot) | 55 deg | 61.4 deg | met, extracted core |
-| phase margin, coquad_int1 X loops alone (ss_hot) | 55 deg | 71.8 deg | met, extracted |
-| f0 range at tt (stretch) | 0.7 and 1.4 MHz | 0.044 to 1.98 MHz | met, stretch |
-| f0 with input common mode -10 / +10 mV | 0.97 to 1.03 MHz | 0.989 / 1.024 MHz | met, extracted core |
-| Q with input common mode -10 / +10 mV | 0.64 to 0.78 | 0.664 / 0.660 | met, extracted core |
-| f0 with input common mode -50 / +50 mV | 0.97 to 1.03 MHz | 1.116 / 1.191 MHz, no fit at ss_hot and ss_cold for +50 mV | open |
-| Q with input common mode -50 / +50 mV | 0.64 to 0.78 | 0.601 / 0.607 | open |
-| LP gain at 100 kHz, input common mode -50 / +50 mV | -0.5 to 0.5 dB | -1.65 / -1.83 dB | open |
-| LP gain shift of a 100 kHz tone under an 800 mVpp 3 MHz blocker | -0.5 to 0.5 dB | -5.83 dB (ss_cold) | open |
-| THD of that blocker at HP | -40 dB | -14.2 dB (ss_cold) | open |
-| dynamic range, tt | 60 dB | 63.4 dB | met, extracted core |
-| LP noise, 1 kHz to 20 MHz, tt / ss_hot | printed | 239 / 243 uV | printed |
+| phase margin, CM loops (ss_hot) | 55 deg | 80.3 deg | met, extracted core |
+| phase margin, output buffers (ss_hot) | 55 deg | 61.5 deg | met, extracted core |
+| phase margin, coquad_int1 X loops alone (ss_hot) | 55 deg | 71.1 deg | met, extracted |
+| f0 range at tt (stretch) | 0.7 and 1.4 MHz | 0.045 to 1.99 MHz | met, stretch |
+| f0 with input common mode -10 / +10 mV | 0.97 to 1.03 MHz | 1.002 / 1.030 MHz (1.0298 at ss_cold) | met, extracted core |
+| Q with input common mode -10 / +10 mV | 0.64 to 0.78 | 0.688 / 0.684 | met, extracted core |
+| f0 with input common mode -50 / +50 mV | 0.97 to 1.03 MHz | 1.146 / 1.186 MHz, no fit at ss_hot and ss_cold for +50 mV | open |
+| Q with input common mode -50 / +50 mV | 0.64 to 0.78 | 0.622 / 0.624 | open |
+| LP gain at 100 kHz, input common mode -50 / +50 mV | -0.5 to 0.5 dB | -1.70 / -1.88 dB | open |
+| LP gain shift of a 100 kHz tone under an 800 mVpp 3 MHz blocker | -0.5 to 0.5 dB | -5.61 dB (ss_cold) | open |
+| THD of that blocker at HP | -40 dB | -15.2 dB (ss_cold) | open |
+| dynamic range, tt | 60 dB | 64.2 dB | met, extracted core |
+| LP noise, 1 kHz to 20 MHz, tt / ss_hot | printed | 218 / 220 uV | printed |
 | VCM shift per uA drawn, tt | printed | 38.2 mV/uA (10 mV at 0.262 uA) | printed |
-| f0 drift of a fixed code, -40 to 85 C, tt | printed | -0.354 %/K | printed |
-| HP gain at 10 MHz into 2 pF | -3 to 1 dB | -2.39 dB (ss_hot) | met, extracted core |
-| HP gain at 10 MHz, 85 C and 1.89 V | -3 to 1 dB | -2.32 dB (ss_hot) | met, extracted core |
+| f0 drift of a fixed code, -40 to 85 C, tt | printed | -0.349 %/K | printed |
+| HP gain at 10 MHz into 2 pF | -3 to 1 dB | -2.36 dB (ss_hot) | met, extracted core |
+| HP gain at 10 MHz, 85 C and 1.89 V | -3 to 1 dB | -2.29 dB (ss_hot) | met, extracted core |
 | HP phase at 10 MHz | -135 to 45 deg | -83.1 deg (ss_hot) | met, extracted core |
-| model f0 against transistors, three codes | 2 % | 0.44 % (ss_cold) | met, model against extracted core |
+| model f0 against transistors, three codes | 2 % | 1.17 % (ff_cold) | met, model against extracted core |
 | trim logic bench failures | 0 | 0 | met, RTL and Yosys netlist |
 | setup / hold slack, slow and fast, 5 % derate | 0 ns | 12.6 / 0.18 ns | met, routed trim logic |
 | routing and design-rule violations | 0 | 0 | met, routed trim logic |
 | coquad_int1 DRC, LVS | 0 errors, match | 0 errors, match | met |
 | planted faults (feedback sign, buffer tail width, trim compare, layout gate) | caught | 4 of 4 | met |
 
-Several rows are met with little margin: the offset (14.8 mV against 15 mV), the worst Q over the
-40 samples (0.648 against 0.64) and the HP gain at 10 MHz at the hot crossing with high passives
-(-2.86 dB against -3 dB). The offset and CMRR are judged on one fixed set of 40 samples, and the
-extraction order of coquad_int1 assigns the draws to its devices, so their figures move whenever
-the layout changes; the measured offset shares (4.36 mV sigma) say that the 15 mV row holds in
-only three to four draws in five until the shares reach 3.0 mV. The measured offset shares are in
-doc/offset.rst, the crossings of the operating range in doc/crossings.rst and the error budget of
-f0 and Q in doc/error_budget.rst (its figures come from the run before the compensation change).
+Several rows are met with little margin: f0 with the input common mode 10 mV above VCM at
+ss_cold (1.0298 MHz against 1.03 MHz, the kept code 1.36 % high plus 1.60 % of common-mode shift),
+the worst CMRR of the 40 samples (46.8 dB against 45 dB), the model's f0 at code 48 at ff_cold,
+whose fit of the transistor response is close to refusing the lags near 2 MHz (the note on the
+Z copy current and the comment on R2 say more), and the HP gain at 10 MHz at the hot crossing
+with high passives (see doc/crossings.rst). The offset and CMRR are judged on one fixed set of 40
+samples, and the extraction order of coquad_int1 assigns the draws to its devices, so their
+figures move whenever the layout changes. The measured offset shares (3.23 mV sigma, about 3.27 mV
+with the final R2) leave mean plus three sigma near 10 mV for any draw. The measured offset shares
+are in doc/offset.rst, the crossings of the operating range in doc/crossings.rst and the error
+budget of f0 and Q in doc/error_budget.rst (its model terms come from cells before the Z chains
+grew and before R2 was shortened).
 
 signoff/coquad_int1.toml ends in `SIGNOFF PASS`. signoff/coquad.toml ends in `SIGNOFF OPEN`, so the
 filter is not signed off: the rows for the blocker and for 50 mV of input common mode are not met
 and stand on the pending list with their figures, as do the offset shares, the class-AB X stage and
 the X margin at a fast-nmos, slow-pmos corner that the configuration does not list. The three
-class-AB attempts, the degenerated pairs and the larger Z chains that were tried are in the notes
-under doc/failures. The `.ci/run` on a clean clone with an empty HOME that the tables name took
-21 min 8 s of wall time on 8 cores with no other jobs, and a second one on the final commit, after
-a change of the measurement code alone, took 19 min 0 s with the same figures.
+class-AB attempts, the three attempts at the input pairs' linear range and the offset attempts are
+in the notes under doc/failures. The `.ci/run` on a clean clone with an empty HOME that the tables
+name took 22 min 15 s of wall time on 8 cores, while `make crossings` ran beside it.
 
 ## Use
 
