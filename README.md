@@ -136,8 +136,8 @@ for every row of the filter. The full table is in doc/performance.rst and the da
 Several rows are met with little margin: f0 with the input common mode 10 mV above VCM at
 ss_cold (1.0298 MHz against 1.03 MHz, the kept code 1.36 % high plus 1.60 % of common-mode shift),
 the worst CMRR of the 40 samples (46.8 dB against 45 dB), the model's f0 at code 48 at ff_cold,
-whose fit of the transistor response is close to refusing the lags near 2 MHz (the note on the
-Z copy current and the comment on R2 say more), and the HP gain at 10 MHz at the hot crossing
+whose fit of the transistor response is close to refusing the lags near 2 MHz (note on the
+model bench's fit at code 48), and the HP gain at 10 MHz at the hot crossing
 with high passives (see doc/crossings.rst). The offset and CMRR are judged on one fixed set of 40
 samples, and the extraction order of coquad_int1 assigns the draws to its devices, so their
 figures move whenever the layout changes. The measured offset shares (3.23 mV sigma, about 3.27 mV
