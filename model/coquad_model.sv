@@ -10,9 +10,9 @@ module coquad_model (
   localparam real GRID_START_V = 0.95;
   localparam real GRID_STEP_V = 0.01;
   localparam int GRID_POINTS = 71;
-  localparam int PARAMETER_COUNT = 37 + 64 + 2 * GRID_POINTS;
+  localparam int PARAMETER_COUNT = 36 + 64 + 2 * GRID_POINTS;
 
-  // Built-in values are those of the model bench at tt, 2026-12-24 (make sweep, block decks of the model bench),
+  // Built-in values are those of the model bench at tt, 2026-12-25 (signoff sim of the model bench, its block decks),
   // with coquad_int1 extracted from its layout. Written by model/set_defaults.py. Every one is replaced at time 0
   // when +model_params=FILE names a file of "name value" lines, as the model bench writes it.
 
@@ -51,63 +51,62 @@ module coquad_model (
     5.298409e-05, 5.385040e-05, 5.471167e-05, 5.556787e-05, 5.641894e-05
   };
   real g2_s [0:GRID_POINTS - 1] = '{  // S, R2
-    2.392444e-07, 3.074245e-07, 3.918265e-07, 4.951527e-07, 6.202014e-07, 7.697356e-07,
-    9.463782e-07, 1.152464e-06, 1.389909e-06, 1.660102e-06, 1.963812e-06, 2.301163e-06,
-    2.671636e-06, 3.074120e-06, 3.506996e-06, 3.968240e-06, 4.455544e-06, 4.966426e-06,
-    5.498337e-06, 6.048749e-06, 6.615230e-06, 7.195491e-06, 7.787423e-06, 8.389115e-06,
-    8.998861e-06, 9.615156e-06, 1.023669e-05, 1.086232e-05, 1.149108e-05, 1.212214e-05,
-    1.275479e-05, 1.338843e-05, 1.402257e-05, 1.465677e-05, 1.529069e-05, 1.592403e-05,
-    1.655652e-05, 1.718795e-05, 1.781815e-05, 1.844695e-05, 1.907421e-05, 1.969982e-05,
-    2.032367e-05, 2.094567e-05, 2.156574e-05, 2.218379e-05, 2.279976e-05, 2.341357e-05,
-    2.402517e-05, 2.463450e-05, 2.524151e-05, 2.584612e-05, 2.644831e-05, 2.704801e-05,
-    2.764517e-05, 2.823975e-05, 2.883170e-05, 2.942098e-05, 3.000753e-05, 3.059132e-05,
-    3.117231e-05, 3.175045e-05, 3.232570e-05, 3.289802e-05, 3.346738e-05, 3.403373e-05,
-    3.459704e-05, 3.515727e-05, 3.571439e-05, 3.626836e-05, 3.681916e-05
+    2.474286e-07, 3.180931e-07, 4.056276e-07, 5.128611e-07, 6.427303e-07, 7.981407e-07,
+    9.818599e-07, 1.196362e-06, 1.443687e-06, 1.725330e-06, 2.042136e-06, 2.394278e-06,
+    2.781248e-06, 3.201913e-06, 3.654601e-06, 4.137207e-06, 4.647322e-06, 5.182344e-06,
+    5.739597e-06, 6.316424e-06, 6.910260e-06, 7.518692e-06, 8.139492e-06, 8.770641e-06,
+    9.410333e-06, 1.005698e-05, 1.070918e-05, 1.136574e-05, 1.202563e-05, 1.268796e-05,
+    1.335198e-05, 1.401708e-05, 1.468270e-05, 1.534840e-05, 1.601381e-05, 1.667861e-05,
+    1.734252e-05, 1.800533e-05, 1.866682e-05, 1.932685e-05, 1.998526e-05, 2.064192e-05,
+    2.129673e-05, 2.194959e-05, 2.260041e-05, 2.324911e-05, 2.389561e-05, 2.453984e-05,
+    2.518174e-05, 2.582124e-05, 2.645829e-05, 2.709283e-05, 2.772481e-05, 2.835417e-05,
+    2.898086e-05, 2.960482e-05, 3.022602e-05, 3.084440e-05, 3.145992e-05, 3.207253e-05,
+    3.268219e-05, 3.328885e-05, 3.389247e-05, 3.449301e-05, 3.509043e-05, 3.568469e-05,
+    3.627575e-05, 3.686357e-05, 3.744812e-05, 3.802935e-05, 3.860725e-05
   };
 
   // conveyors (conveyor deck): X gain and its lag, which grows with the resistor's conductance,
   // Z copy ratio and its lag, conductance and capacitance on X that the copy conveys
-  real x1_gain = 9.959972e-01;              // 1, X against the feedback inputs YB and YC
-  real x1_lag_s = 1.517854e-08;             // s, at zero load
-  real x1_lag_load_s_per_s = 1.142124e-04;  // s/S, added lag per siemens of triode conductance
-  real x1_lag2_s2 = 1.200544e-16;           // s^2, second-order term of the X response
-  real z1_copy = 9.868296e-01;              // 1, Z current against X follower current
-  real z1_copy_lag_s = 2.027437e-08;        // s
-  real z1_copy_lag2_s2 = 3.520965e-17;      // s^2
-  real x1_conductance_s = 1.990387e-07;     // S, per side
-  real x1_capacitance_f = 6.952167e-13;     // F, per side, buffer input and wire included
-  real x2_gain = 9.961726e-01;              // 1, X against YA
-  real x2_lag_s = 1.338655e-08;             // s
-  real x2_lag_load_s_per_s = 1.000353e-04;  // s/S
-  real x2_lag2_s2 = 6.360590e-17;           // s^2
-  real z2_copy = 9.794151e-01;              // 1
-  real z2_copy_lag_s = 1.664404e-08;        // s
-  real z2_copy_lag2_s2 = 2.058413e-16;      // s^2
-  real x2_conductance_s = 5.070469e-07;     // S
-  real x2_capacitance_f = 2.150364e-13;     // F
+  real x1_gain = 9.959798e-01;              // 1, X against the feedback inputs YB and YC
+  real x1_lag_s = 1.097768e-08;             // s, at zero load
+  real x1_lag_load_s_per_s = 8.556550e-05;  // s/S, added lag per siemens of triode conductance
+  real x1_lag2_s2 = -4.009285e-18;           // s^2, second-order term of the X response
+  real z1_copy = 9.868820e-01;              // 1, Z current against X follower current
+  real z1_copy_lag_s = 2.110420e-08;        // s
+  real z1_copy_lag2_s2 = 4.394994e-17;      // s^2
+  real x1_conductance_s = 2.324403e-07;     // S, per side
+  real x1_capacitance_f = 7.275535e-13;     // F, per side, buffer input and wire included
+  real x2_gain = 9.961477e-01;              // 1, X against YA
+  real x2_lag_s = 9.196554e-09;             // s
+  real x2_lag_load_s_per_s = 7.309143e-05;  // s/S
+  real x2_lag2_s2 = -3.347204e-17;           // s^2
+  real z2_copy = 9.818929e-01;              // 1
+  real z2_copy_lag_s = 1.734723e-08;        // s
+  real z2_copy_lag2_s2 = 1.499745e-16;      // s^2
+  real x2_conductance_s = 4.612971e-07;     // S
+  real x2_capacitance_f = 2.421106e-13;     // F
 
   // Z nodes, per side: MIM units and wire from the netlist, devices from the conveyor deck
-  real z1_resistance_ohm = 2.704179e+06;    // ohm, conveyor output
+  real z1_resistance_ohm = 2.663124e+06;    // ohm, conveyor output
   real c1_mim_f = 5.000000e-12;             // F, MIM units from the netlist, unit from the conveyor deck
-  real c1_wire_f = 4.573109e-13;            // F, capacitors on the node in the netlists
-  real c1_device_f = 2.246673e-13;          // F, gates and junctions on the node (conveyor deck)
-  real z2_resistance_ohm = 2.704399e+06;    // ohm
+  real c1_wire_f = 4.640996e-13;            // F, capacitors on the node in the netlists
+  real c1_device_f = 2.461944e-13;          // F, gates and junctions on the node (conveyor deck)
+  real z2_resistance_ohm = 2.663342e+06;    // ohm
   real c2_mim_f = 1.000000e-11;             // F
   real c2_wire_f = 5.000000e-14;            // F
-  real c2_device_f = 2.224641e-13;          // F
-  real coupling_f = 3.990431e-13;           // F, YB to YC through the first conveyor's shared tail
+  real c2_device_f = 2.359520e-13;          // F
+  real coupling_f = 3.989363e-13;           // F, YB to YC through the first conveyor's shared tail
 
   // offsets with every input at VCM (conveyor deck)
-  real z1_offset_a = 3.105950e-16;          // A, differential Z current of the first conveyor
-  real z2_offset_a = -3.329780e-17;          // A, of the second
-  real buffer_offset_v = 5.107470e-13;      // V, band-pass buffer, differential
-  real lp_buffer_offset_v = 0.0;            // V, low-pass buffer, differential
+  real z1_offset_a = 6.826010e-16;          // A, differential Z current of the first conveyor
+  real z2_offset_a = 1.166220e-17;          // A, of the second
+  real lp_buffer_offset_v = 9.530660e-13;   // V, low-pass buffer, differential
 
   // block currents from VDD (conveyor deck)
-  real int1_a = 2.080710e-04;               // A
-  real int2_a = 2.080720e-04;               // A
+  real int1_a = 2.072270e-04;               // A
+  real int2_a = 2.072270e-04;               // A
   real buffer_a = 5.875810e-05;             // A, each of the high-pass and band-pass buffers
-  real lp_buffer_a = 7.5e-05;               // A, low-pass buffer
+  real lp_buffer_a = 7.632930e-05;          // A, low-pass buffer
 
   int reloads = 0;
 
@@ -171,7 +170,6 @@ module coquad_model (
           else if (name == "coupling_f") coupling_f = value;
           else if (name == "z1_offset_a") z1_offset_a = value;
           else if (name == "z2_offset_a") z2_offset_a = value;
-          else if (name == "buffer_offset_v") buffer_offset_v = value;
           else if (name == "lp_buffer_offset_v") lp_buffer_offset_v = value;
           else if (name == "int1_a") int1_a = value;
           else if (name == "int2_a") int2_a = value;

@@ -297,13 +297,12 @@ def extract(corner, taps, dac, triode, conveyor_log, netlist):
     # offsets and currents
     blocks = read_echoes(conveyor_log, "block_")
     needed = ("block_idd_int1_a", "block_idd_int2_a", "block_idd_obuf_bp_a", "block_idd_obuf_lp_a",
-              "block_z1_offset_a", "block_z2_offset_a", "block_obuf_offset_v", "block_lpbuf_offset_v")
+              "block_z1_offset_a", "block_z2_offset_a", "block_lpbuf_offset_v")
     missing = [name for name in needed if name not in blocks]
     if missing:
         raise BlockError(f"conveyor: no {' '.join(missing)} in the log")
     parameters["z1_offset_a"] = blocks["block_z1_offset_a"]
     parameters["z2_offset_a"] = blocks["block_z2_offset_a"]
-    parameters["buffer_offset_v"] = blocks["block_obuf_offset_v"]
     parameters["lp_buffer_offset_v"] = blocks["block_lpbuf_offset_v"]
     parameters["int1_a"] = blocks["block_idd_int1_a"]
     parameters["int2_a"] = blocks["block_idd_int2_a"]

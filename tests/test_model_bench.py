@@ -185,7 +185,7 @@ class ModelTest(unittest.TestCase):
             "x2_conductance_s": 0.0, "x2_capacitance_f": 0.0,
             "z1_resistance_ohm": 1e15, "c1_mim_f": 4e-12, "c1_wire_f": 0.5e-12, "c1_device_f": 0.5e-12,
             "z2_resistance_ohm": 1e15, "c2_mim_f": 10e-12, "c2_wire_f": 0.0, "c2_device_f": 0.0,
-            "coupling_f": 0.0, "z1_offset_a": 1e-9, "z2_offset_a": 0.0, "buffer_offset_v": 0.0,
+            "coupling_f": 0.0, "z1_offset_a": 1e-9, "z2_offset_a": 0.0,
             "lp_buffer_offset_v": 0.0, "int1_a": 100e-6, "int2_a": 100e-6, "buffer_a": 10e-6,
             "lp_buffer_a": 10e-6,
         }

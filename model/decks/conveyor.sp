@@ -62,10 +62,8 @@ meas tran iddbp avg i(vmbp) from=15u to=20u
 meas tran iddlp avg i(vmlp) from=15u to=20u
 let iz1 = i(vzp1) - i(vzn1)
 let iz2 = i(vzp2) - i(vzn2)
-let vbuf = v(bpp) - v(bpn)
 meas tran iz1off avg iz1 from=15u to=20u
 meas tran iz2off avg iz2 from=15u to=20u
-meas tran bufoff avg vbuf from=15u to=20u
 let vlpbuf = v(lpp) - v(lpn)
 meas tran lpbufoff avg vlpbuf from=15u to=20u
 echo block_idd_int1_a = $&idd1
@@ -75,7 +73,6 @@ echo block_idd_obuf_bp_a = $&iddbp
 echo block_idd_obuf_lp_a = $&iddlp
 echo block_z1_offset_a = $&iz1off
 echo block_z2_offset_a = $&iz2off
-echo block_obuf_offset_v = $&bufoff
 echo block_lpbuf_offset_v = $&lpbufoff
 destroy all
 
