@@ -5,7 +5,7 @@ xcz ZP ZN VCM CMO VDD VSS IBC coquad_cmfb
 xcx XP XN VCM XCMO VDD VSS IBX coquad_cmfb
 
 * R2, halves mirrored about mid so both ends see the same junctions
-xrp XP VG mid VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=4.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 47 % above R1, which puts Q after trim near 0.69 with the follower and copy lag and the drawn C1; at l=3.8 the fit of code 48 at ff_cold on the drawn core failed
+xrp XP VG mid VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=4.0 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 47 % above R1, which puts Q after trim near 0.69 with the follower and copy lag and the drawn C1; at l=3.8, 3.9 and 4.2 the model bench refused its fit of code 48 at ff_cold on the drawn core
 xrn XN VG mid VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=4.0 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * 8 units of 1.25 pF per side, bottom plate on VSS
