@@ -152,7 +152,9 @@ and stand on the pending list with their figures, as do the offset shares, the c
 the X margin at a fast-nmos, slow-pmos corner that the configuration does not list. The three
 class-AB attempts, the three attempts at the input pairs' linear range and the offset attempts are
 in the notes under doc/failures. The `.ci/run` on a clean clone with an empty HOME that the tables
-name took 22 min 15 s of wall time on 8 cores, while `make crossings` ran beside it.
+name took 22 min 15 s of wall time on 8 cores, while `make crossings` ran beside it. A second one on
+the final commit, after the model lost a parameter that nothing read, took 16 min 8 s with the same
+figures.
 
 ## Use
 
