@@ -1,4 +1,4 @@
-COQUAD stability: loop gain of every feedback loop by Tian's double injection, code 32
+COQUAD stability: loop gain of every feedback loop by Tian's double injection, code 32, and of the X loops at code 0
 .include ../cells/coquad.spice
 
 * the wiring of coquad with each loop opened at its pin pair by a probe (S side s_NAME)
@@ -83,32 +83,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* x loops span both sides of one amplifier, so both pins are opened and driven in antiphase
-foreach name x1 x2
-  alter vt_{$name}p acmag = 1
-  alter vt_{$name}n acmag = -1
-  ac dec 20 10k 2g
-  set first = $curplot
-  alter vt_{$name}p acmag = 0
-  alter vt_{$name}n acmag = 0
-  alter it_{$name}p acmag = 1
-  alter it_{$name}n acmag = -1
-  ac dec 20 10k 2g
-  alter it_{$name}p acmag = 0
-  alter it_{$name}n acmag = 0
-  let vd1p = {$first}.v({$name}p)
-  let vd1n = {$first}.v({$name}n)
-  let vs1p = {$first}.v(s_{$name}p)
-  let vs1n = {$first}.v(s_{$name}n)
-  let vd2p = v({$name}p)
-  let vd2n = v({$name}n)
-  let vs2p = v(s_{$name}p)
-  let vs2n = v(s_{$name}n)
-  let iv2p = i(vt_{$name}p)
-  let iv2n = i(vt_{$name}n)
-  wrdata loop_$name vd1p vd1n vs1p vs1n vd2p vd2n vs2p vs2n iv2p iv2n
-end
-
 foreach name xcm1 xcm2 cm1 cm2 hpp hpn bpp bpn lpp lpn
   alter vt_$name acmag = 1
   ac dec 20 10k 2g
@@ -125,6 +99,37 @@ foreach name xcm1 xcm2 cm1 cm2 hpp hpn bpp bpn lpp lpn
   let vs2 = v(s_$name)
   let iv2 = i(vt_$name)
   wrdata loop_$name vd1 vs1 iv1 vd2 vs2 iv2
+end
+
+* x loops span both sides of one amplifier, so both pins are opened and driven in antiphase. They
+* are run at code 32 and again at code 0, where the triode pairs load X least and the loops cross
+* highest.
+foreach code 32 0
+  foreach name x1 x2
+    alter vt_{$name}p acmag = 1
+    alter vt_{$name}n acmag = -1
+    ac dec 20 10k 2g
+    set first = $curplot
+    alter vt_{$name}p acmag = 0
+    alter vt_{$name}n acmag = 0
+    alter it_{$name}p acmag = 1
+    alter it_{$name}n acmag = -1
+    ac dec 20 10k 2g
+    alter it_{$name}p acmag = 0
+    alter it_{$name}n acmag = 0
+    let vd1p = {$first}.v({$name}p)
+    let vd1n = {$first}.v({$name}n)
+    let vs1p = {$first}.v(s_{$name}p)
+    let vs1n = {$first}.v(s_{$name}n)
+    let vd2p = v({$name}p)
+    let vd2n = v({$name}n)
+    let vs2p = v(s_{$name}p)
+    let vs2n = v(s_{$name}n)
+    let iv2p = i(vt_{$name}p)
+    let iv2n = i(vt_{$name}n)
+    wrdata loop_{$name}_code$code vd1p vd1n vs1p vs1n vd2p vd2n vs2p vs2n iv2p iv2n
+  end
+  alter vc5 dc = 0
 end
 .endc
 

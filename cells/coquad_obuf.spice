@@ -9,9 +9,9 @@ xnbdio nbias nbias VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 p
 * The cascode gates ride one diode drop below the tail, so the pair keeps a fixed
 * vsd while the input swings, and the common mode stays out of the output. The
 * pair and cascode bodies sit on the tail to bootstrap the input capacitance.
-xtailp tailp IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=42 l=2 ad=12.18 as=12.18 pd=84.58 ps=84.58 $ 5.25 units, 26 uA, slew 12 V/us into 2.1 pF
-xinp d1p INP tailp tailp sky130_fd_pr__pfet_01v8_lvt w=160 l=1 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ 160 um2 for offset, weak inversion for gm; larger takes the buffer loop under 60 deg
-xfbp d2p FBP tailp tailp sky130_fd_pr__pfet_01v8_lvt w=160 l=1 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ matches xinp
+xtailp tailp IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=52.5 l=2 ad=15.225 as=15.225 pd=105.58 ps=105.58 $ 6.56 units, 33 uA, for the HP gain at 10 MHz
+xinp d1p INP tailp tailp sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ weak inversion for gm; 160 um2 loaded X1 enough to leave its loop 53 deg at code 0
+xfbp d2p FBP tailp tailp sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ matches xinp
 xcasap mirp casp d1p tailp sky130_fd_pr__pfet_01v8_lvt w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ wide for low vsg, so the pair keeps about 0.2 V of vsd
 xcasbp OUTP casp d2p tailp sky130_fd_pr__pfet_01v8_lvt w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ matches xcasap
 xcasdp casp casp tailp tailp sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 20x the cascode current density puts 0.2 V across the pair
@@ -22,9 +22,9 @@ xccap d1p tailp sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ second pole, about 63 deg
 xccbp d2p tailp sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ matches xccap
 
 * n side
-xtailn tailn IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=42 l=2 ad=12.18 as=12.18 pd=84.58 ps=84.58 $ as p side
-xinn d1n INN tailn tailn sky130_fd_pr__pfet_01v8_lvt w=160 l=1 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ as p side
-xfbn d2n FBN tailn tailn sky130_fd_pr__pfet_01v8_lvt w=160 l=1 ad=46.4 as=46.4 pd=320.58 ps=320.58 $ as p side
+xtailn tailn IB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=52.5 l=2 ad=15.225 as=15.225 pd=105.58 ps=105.58 $ as p side
+xinn d1n INN tailn tailn sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ as p side
+xfbn d2n FBN tailn tailn sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ as p side
 xcasan mirn casn d1n tailn sky130_fd_pr__pfet_01v8_lvt w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ as p side
 xcasbn OUTN casn d2n tailn sky130_fd_pr__pfet_01v8_lvt w=120 l=1 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ as p side
 xcasdn casn casn tailn tailn sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as p side

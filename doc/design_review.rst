@@ -271,10 +271,10 @@ The cases below came out, each now held by a row of the filter's configuration.
      - minor
      - Nodesets on the loop nodes make the DC operating point converge, and the stability bench
        counts every fallback. The
-       compensation is 0.56 pF in series with 14.8 kOhm of res_high_po, a zero near 19 MHz. The
-       extracted X margin is at least 61.7 degrees at every corner and crossing, and the HP gain at
-       10 MHz is -2.86 dB at the worst crossing. The fs corner, which the configuration does not
-       list, gives 57.5 degrees.
+       compensation became 0.56 pF in series with 14.8 kOhm of res_high_po, a zero near 19 MHz. The
+       extracted X margin at code 32 was then at least 61.7 degrees at every corner and crossing,
+       and the HP gain at 10 MHz -2.86 dB at the worst crossing. The fs corner, which the
+       configuration does not list, gave 57.5 degrees.
      - dc_op_all; pm_x_all, pm_x_all_60; function_hp_hot at the crossings
    * - 25
      - A fixed code drifts -0.31 %/K at tt (1.254, 0.991, 0.837 MHz at -40, 27 and 85 C), so a few
@@ -283,6 +283,12 @@ The cases below came out, each now held by a row of the filter's configuration.
      - The drift bench prints the drift of the kept code, and the datasheet gives a re-trim rule
        (3 K). The tuning mode that removes the drift is the next work.
      - drift
+   * - 35
+     - At code 0 the X1 margin is 53.0 degrees with slow transistors, low passives, 85 C and
+       1.89 V. The stability bench ran code 32 only.
+     - minor
+     - HP and BP buffer pairs 80/1 um, which load X1 less, with 1.25 times the tail current.
+     - pm_x_code0_all
 
 The layout reading found the copy mirrors' diodes 4.4 um from their copies and the tails 28 um from
 the reference that sets them, against the common-centroid claim. Both banks are rearranged so each
