@@ -219,11 +219,15 @@ gate (for example the reference input of its common-mode feedback) and draw no D
 Trim
 ----
 
-f0 follows the absolute triode conductance and MIM capacitance, so every part is trimmed once after
-power-up, at its own supply and temperature. The trim sequencer coquad_trim (rtl/coquad_trim.sv)
+f0 follows the absolute triode conductance and MIM capacitance, so every part is trimmed after
+power-up at its own supply and temperature, and again after either has moved (Temperature and
+re-trim). The trim sequencer coquad_trim (rtl/coquad_trim.sv)
 drives CODE[5:0] and asks an f0 meter of the product chip for the error of each code it tries. The
 meter is not part of the IP. It measures the low-pass or band-pass response and answers with the
-signed f0 error against the target.
+signed f0 error against the target. f0 is the natural frequency of the dominant pole pair, as the
+trim bench fits it. The follower and copy lag put the -90 degree point of the low-pass phase well
+below f0 and the band-pass peak a little below it, so a meter that reads either must correct for
+that lag.
 
 Procedure
 ~~~~~~~~~
@@ -310,12 +314,14 @@ and fast (ff, -40 C, 1.95 V) libraries and a 5 % derate.
 Temperature and re-trim
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-A kept code holds f0 only at the temperature of its trim, because the triode conductance falls as
-the die warms. The drift testbench trims at 27 C and runs the kept code (38) at -40, 27 and 85 C,
-where f0 was 1.277, 1.001 and 0.840 MHz at tt. That is -0.35 %/K over the range on average, -0.41
+A kept code holds f0 only at the supply and temperature of its trim. The triode conductance falls
+as the die warms, and VDD moves f0 through the lag of the followers and copies while VG and VCM stay
+put. The drift testbench trims at 27 C and runs the kept code (38) at -40, 27 and 85 C,
+where f0 was 1.275, 1.000 and 0.839 MHz at tt. That is -0.35 %/K over the range on average, -0.41
 %/K below 27 C and -0.28 %/K above (drift bench, .ci/run on a clean clone, 2026-12-25). The trim leaves up
-to 1.6 % of the 3 % window, so the code must be trimmed again whenever the die temperature has moved
-by more than 3 K since the last trim.
+to 1.6 % of the 3 % window, so the code must be trimmed again after VDD has moved, or after the die
+temperature has moved by more than 3 K since the last trim. A move from 1.71 to 1.89 V after a
+trim at the slow, cold corner takes f0 outside the window.
 
 Tuning range and step
 ~~~~~~~~~~~~~~~~~~~~~
@@ -382,11 +388,11 @@ Responses
    Magnitude of the LP, BP and HP responses at the four corners, each at the code that the trim
    kept. Extracted core, run build/final_run_coquad (.ci/run on a clean clone, 2026-12-25).
 
-At the kept codes of this run the low-pass gain is -0.19 to -0.21 dB at 10 kHz. The band-pass
+At the kept codes of this run the low-pass gain is -0.19 to -0.20 dB at 10 kHz. The band-pass
 peak is 1.14 to 1.26 (1.1 to 2.0 dB) over the corners, above the ideal unity. The high-pass gain
 peaks at 1.14 to 1.23 between 2.0 and 2.7 MHz and falls off above about 5 MHz, where the bandwidth
 of the X1 loop and of the output buffer limits it. With fast transistors, high passives, 85 C and
-1.89 V, a combination outside the four corners, the high-pass gain at 10 MHz was -2.82 dB in a
+1.89 V, a combination outside the four corners, the high-pass gain at 10 MHz was -2.75 dB in a
 crossing run (make crossings, 2026-12-25).
 
 Blockers above f0
@@ -396,8 +402,8 @@ The blocker testbench adds an 800 mVpp differential tone at 3 MHz to a 100 mVpp 
 at the trimmed code. The filter does not yet carry such a blocker. Each X output of the conveyors
 can deliver only 5 uA more than its standing current into the triode resistor before its Z copy
 cuts off, and above f0 the high-pass node follows the input, so a blocker larger than about
-0.45 Vpp clips. At tt the THD of the blocker at HP was -20.4 dB and the LP gain of the 100 kHz tone
-fell by 3.53 dB, and at ss_cold -15.2 dB and 5.61 dB (blocker bench, .ci/run on a clean clone,
+0.45 Vpp clips. At tt the THD of the blocker at HP was -18.5 dB and the LP gain of the 100 kHz tone
+fell by 3.56 dB, and at ss_cold -15.2 dB and 5.70 dB (blocker bench, .ci/run on a clean clone,
 2026-12-25), against rows of -40 dB and 0.5 dB that are listed as open. The X compensation with its
 series resistor made the clipping harsher: with the plain 0.85 pF capacitor the same bench gave
 -23.2 dB and 4.61 dB at tt (signoff sim, 2026-12-24). No blocker level at which both rows
@@ -407,8 +413,8 @@ Noise and dynamic range
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 The noise testbench runs .noise of the differential LP output at the trimmed code. From 1 kHz to
-20 MHz the output noise is 218 uV rms at tt and 220 uV rms at ss_hot. The density is 323 nV/rtHz at
-10 kHz and 133 nV/rtHz at 1 MHz at tt. A 1 Vpp differential input at 100 kHz stays under 1 % THD at
+20 MHz the output noise is 218 uV rms at tt and 220 uV rms at ss_hot. The density is 265 nV/rtHz at
+10 kHz and 131 nV/rtHz at 1 MHz at tt. A 1 Vpp differential input at 100 kHz stays under 1 % THD at
 LP, so the dynamic range is 1 Vpp in rms over the integrated noise, 64.2 dB at tt (noise bench,
 .ci/run on a clean clone, 2026-12-25). The res_high_po pieces of the DAC string
 make their thermal noise in this simulation: the noise at the VCM tap is 1.000 times the thermal
@@ -437,8 +443,8 @@ Error budget
 
 The trim takes out every error that scales R1 R2 C1 C2 together. f0 after trim then carries half
 the code step (1.1 to 1.6 % over the corners, from the model sweep), half an LSB of the meter
-(0.125 %) and the shift with the input common mode held 10 mV off VCM (up to 1.60 % at ss_cold on
-transistors). The worst measured case is 2.98 % (ss_cold, +10 mV, .ci/run on a clean clone,
+(0.125 %) and the shift with the input common mode held 10 mV off VCM (up to 1.57 % at ss_cold on
+transistors). The worst measured case is 2.87 % (ss_cold, +10 mV, .ci/run on a clean clone,
 2026-12-25) against the 3 % window. Q is not trimmed. Its systematic terms (follower and copy lag,
 node capacitance, coupling) add up to about +14 % at tt and are taken back by the length ratio of
 R2 to R1. Of the 1.3 % sigma of Q over 40 samples, the triode pairs account for 0.47 % and the MIM ratio for under 0.01 %. The split, term by term and corner by corner,

@@ -31,7 +31,7 @@ f0
      - the trim interface (LSB 0.25 % of the target)
    * - input common mode 10 mV off VCM after trim
      - up to 1.6 %
-     - trim bench, rows f0_cm_low and f0_cm_high, 1.60 % at ss_cold and 1.20 % at ff_cold
+     - trim bench, rows f0_cm_low and f0_cm_high, 1.57 % at ss_cold and 1.18 % at ff_cold
    * - capacitor ratio C1/C2
      - none after trim
      - the trim takes out the product C1 C2
@@ -40,16 +40,16 @@ f0
      - the trim takes out the product R1 R2
    * - total, worst-case sum
      - 3.3 %
-     - against 3 %; 2.98 % measured at ss_cold with +10 mV
+     - against 3 %; 2.87 % measured at ss_cold with +10 mV
 
 The DAC step and the meter's half LSB are the trim's own error and add to at most 1.7 %. The
 input common-mode term is larger than the 0.3 % that the plan allotted to it. It is largest at the
 cold corners and it was not split further into its causes. The three terms do not reach their
-worst together, but nearly so at ss_cold: there the kept code sat 1.36 % high and the input common
-mode 10 mV high added 1.60 %, which gave 1.0298 MHz against the 1.03 MHz limit. The transistor trim
-of the last sign-off run (.ci/run on a clean clone, 2026-12-25) kept f0 between 1.000 and 1.014 MHz
-at the four corners, and the rows with the input common mode 10 mV off kept it between 1.002 and
-1.030 MHz.
+worst together, but nearly so at ss_cold: there the kept code sat 1.28 % high and the input common
+mode 10 mV high added 1.57 %, which gave 1.0287 MHz against the 1.03 MHz limit. The transistor trim
+of the last sign-off run (.ci/run on a clean clone, 2026-12-25) kept f0 between 0.999 and 1.013 MHz
+at the four corners, and the rows with the input common mode 10 mV off kept it between 1.001 and
+1.029 MHz.
 
 The model shows how far the circuit stands from the ideal equations before trim. At tt, the lag of
 the X followers and Z copies raises f0 by about 17 % against a lagless model, while the device
@@ -95,14 +95,14 @@ Q
      - 0.006 % sigma
      - model with the kit's MIM area mismatch
    * - all mismatch, 40 samples
-     - 1.30 % sigma
+     - 1.27 % sigma
      - sign-off run, row q_mismatch
 
 The systematic terms add up to about +14 % at tt in the model, and R2 is drawn 47 % longer than R1
 to take them back. They vary little across the corners (the lag term spans 8.2 to 12.3 %, see the
-table below), so the transistors keep Q between 0.685 and 0.704 after trim (.ci/run on a clean clone, 2026-12-25).
+table below), so the transistors keep Q between 0.685 and 0.703 after trim (.ci/run on a clean clone, 2026-12-25).
 
-The triode pairs and the MIM units account for 0.47 % of the 1.30 % that the 40 samples show at
+The triode pairs and the MIM units account for 0.47 % of the 1.27 % that the 40 samples show at
 tt. The rest comes from terms that the model does not carry sample by sample: the gm ratio of the
 (YC, YB) and (YA, XS) pairs, the X1 against X2 common mode and the Z copy ratio of each integrator,
 which the plan budgets at 0.6, 0.5 and 0.7 % of Q. They were not measured one at a time. The

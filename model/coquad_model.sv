@@ -12,7 +12,7 @@ module coquad_model (
   localparam int GRID_POINTS = 71;
   localparam int PARAMETER_COUNT = 36 + 64 + 2 * GRID_POINTS;
 
-  // Built-in values are those of the model bench at tt, 2026-12-25 (signoff sim of the model bench, its block decks),
+  // Built-in values are those of the model bench at tt, 2026-12-25 (.ci/run on a clean clone, the model bench and its block decks),
   // with coquad_int1 extracted from its layout. Written by model/set_defaults.py. Every one is replaced at time 0
   // when +model_params=FILE names a file of "name value" lines, as the model bench writes it.
 
@@ -75,7 +75,7 @@ module coquad_model (
   real z1_copy_lag_s = 2.110420e-08;        // s
   real z1_copy_lag2_s2 = 4.394994e-17;      // s^2
   real x1_conductance_s = 2.324403e-07;     // S, per side
-  real x1_capacitance_f = 7.275535e-13;     // F, per side, buffer input and wire included
+  real x1_capacitance_f = 7.262332e-13;     // F, per side, buffer input and wire included
   real x2_gain = 9.961477e-01;              // 1, X against YA
   real x2_lag_s = 9.196554e-09;             // s
   real x2_lag_load_s_per_s = 7.309143e-05;  // s/S
@@ -90,22 +90,22 @@ module coquad_model (
   real z1_resistance_ohm = 2.663124e+06;    // ohm, conveyor output
   real c1_mim_f = 5.000000e-12;             // F, MIM units from the netlist, unit from the conveyor deck
   real c1_wire_f = 4.640996e-13;            // F, capacitors on the node in the netlists
-  real c1_device_f = 2.461944e-13;          // F, gates and junctions on the node (conveyor deck)
+  real c1_device_f = 2.448740e-13;          // F, gates and junctions on the node (conveyor deck)
   real z2_resistance_ohm = 2.663342e+06;    // ohm
   real c2_mim_f = 1.000000e-11;             // F
   real c2_wire_f = 5.000000e-14;            // F
-  real c2_device_f = 2.359520e-13;          // F
+  real c2_device_f = 2.346316e-13;          // F
   real coupling_f = 3.989363e-13;           // F, YB to YC through the first conveyor's shared tail
 
   // offsets with every input at VCM (conveyor deck)
-  real z1_offset_a = 6.826010e-16;          // A, differential Z current of the first conveyor
-  real z2_offset_a = 1.166220e-17;          // A, of the second
-  real lp_buffer_offset_v = 9.530660e-13;   // V, low-pass buffer, differential
+  real z1_offset_a = 7.608860e-16;          // A, differential Z current of the first conveyor
+  real z2_offset_a = 9.702140e-18;          // A, of the second
+  real lp_buffer_offset_v = 9.170980e-13;   // V, low-pass buffer, differential
 
   // block currents from VDD (conveyor deck)
   real int1_a = 2.072270e-04;               // A
   real int2_a = 2.072270e-04;               // A
-  real buffer_a = 5.875810e-05;             // A, each of the high-pass and band-pass buffers
+  real buffer_a = 7.192500e-05;             // A, each of the high-pass and band-pass buffers
   real lp_buffer_a = 7.632930e-05;          // A, low-pass buffer
 
   int reloads = 0;

@@ -76,8 +76,8 @@ gives the trim procedure and interface, and doc/error_budget.rst splits the f0 a
 |---|---|---|
 | VDD, VSS | supply | 1.71 to 1.89 V |
 | INP, INN | input | differential input, common mode VCM within 10 mV |
-| HPP, HPN | output | high-pass, ideally unity gain at high frequency (1.14 to 1.22 at its peak near 2.1 to 2.8 MHz after trim, extracted core, final run of Results) |
-| BPP, BPN | output | band-pass, ideally unity gain at f0 (1.13 to 1.25 at its peak after trim, extracted core, final run of Results) |
+| HPP, HPN | output | high-pass, ideally unity gain at high frequency (1.14 to 1.23 at its peak near 2.0 to 2.7 MHz after trim, extracted core, final run of Results) |
+| BPP, BPN | output | band-pass, ideally unity gain at f0 (1.14 to 1.26 at its peak after trim, extracted core, final run of Results) |
 | LPP, LPN | output | low-pass, unity gain at DC |
 | VREF | input | 1.6 V reference for the DAC string, about 9 uA |
 | IBIAS | input | 10 uA bias current into the pin |
@@ -95,38 +95,39 @@ for every row of the filter. The full table is in doc/performance.rst and the da
 
 | figure | limit | value (worst) | status |
 |---|---|---|---|
-| f0 after trim | 0.97 to 1.03 MHz | 1.000 to 1.014 MHz | met, extracted core |
-| Q after trim | 0.64 to 0.78 | 0.685 to 0.704 | met, extracted core |
-| Q after trim, 40 samples | 0.64 to 0.78 | 0.674 to 0.710 | met, extracted core |
+| f0 after trim | 0.97 to 1.03 MHz | 0.999 to 1.013 MHz | met, extracted core |
+| Q after trim | 0.64 to 0.78 | 0.685 to 0.703 | met, extracted core |
+| Q after trim, 40 samples | 0.64 to 0.78 | 0.674 to 0.709 | met, extracted core |
 | LP offset, mean +/- 3 sigma | 15 mV | -10.0 to 8.5 mV | met, extracted core |
 | THD at LP, 100 kHz, 200 mVpp | -46 dB | -77.9 dB (ss_cold) | met, extracted core |
 | THD stretch | -56 dB | -77.9 dB | met, stretch |
 | CMRR at 10 kHz, worst of 40 | 45 dB | 46.8 dB | met, extracted core |
-| supply current, tt | 0.7 mA | 0.618 mA | met, extracted core |
-| LP gain at 100 kHz after power-up, tt / all corners | -1 to 1 dB | -0.24 / -0.31 dB | met, extracted core |
-| LP gain at 10 MHz after power-up, tt / all corners | -25 dB | -46.0 / -38.5 dB | met, extracted core |
-| phase margin, X loops (ss_hot) | 55 deg | 71.4 deg | met, extracted core |
-| phase margin, X loops, every corner, 1.71 and 1.89 V, -40 and 85 C | 55 deg, and 60 deg (project row) | 62.3 deg (ff_cold, 85 C, 1.89 V) | met, extracted core |
+| supply current, tt | 0.7 mA | 0.645 mA | met, extracted core |
+| LP gain at 100 kHz after power-up, tt / all corners | -1 to 1 dB | -0.25 / -0.31 dB | met, extracted core |
+| LP gain at 10 MHz after power-up, tt / all corners | -25 dB | -45.6 / -38.2 dB | met, extracted core |
+| phase margin, X loops, code 32 (ss_hot) | 55 deg | 74.5 deg | met, extracted core |
+| phase margin, X loops, code 32, every corner, 1.71 and 1.89 V, -40 and 85 C | 55 deg, and 60 deg (project row) | 64.8 deg (ff_cold, 85 C, 1.89 V) | met, extracted core |
+| phase margin, X loops, code 0, every corner, 1.71 and 1.89 V, -40 and 85 C | 55 deg (project row) | 56.7 deg (ff_cold, 85 C, 1.89 V) | met, extracted core |
 | DC operating points of the stability bench that fell back to a transient one | 0 | 0 | met, extracted core |
-| phase margin, CM loops (ss_hot) | 55 deg | 80.3 deg | met, extracted core |
-| phase margin, output buffers (ss_hot) | 55 deg | 61.5 deg | met, extracted core |
-| phase margin, coquad_int1 X loops alone (ss_hot) | 55 deg | 71.1 deg | met, extracted |
+| phase margin, CM loops (ss_hot) | 55 deg | 80.4 deg | met, extracted core |
+| phase margin, output buffers (ss_hot) | 55 deg | 63.7 deg | met, extracted core |
+| phase margin, coquad_int1 X loops alone, code 32 (ss_hot) | 55 deg | 74.2 deg | met, extracted |
 | f0 range at tt (stretch) | 0.7 and 1.4 MHz | 0.045 to 1.99 MHz | met, stretch |
-| f0 with input common mode -10 / +10 mV | 0.97 to 1.03 MHz | 1.002 / 1.030 MHz (1.0298 at ss_cold) | met, extracted core |
+| f0 with input common mode -10 / +10 mV | 0.97 to 1.03 MHz | 1.001 to 1.012 / 1.007 to 1.029 MHz (1.0287 at ss_cold) | met, extracted core |
 | Q with input common mode -10 / +10 mV | 0.64 to 0.78 | 0.688 / 0.684 | met, extracted core |
-| f0 with input common mode -50 / +50 mV | 0.97 to 1.03 MHz | 1.146 / 1.186 MHz, no fit at ss_hot and ss_cold for +50 mV | open |
+| f0 with input common mode -50 / +50 mV | 0.97 to 1.03 MHz | 1.144 / 1.183 MHz, no fit at ss_hot and ss_cold for +50 mV | open |
 | Q with input common mode -50 / +50 mV | 0.64 to 0.78 | 0.622 / 0.624 | open |
 | LP gain at 100 kHz, input common mode -50 / +50 mV | -0.5 to 0.5 dB | -1.70 / -1.88 dB | open |
-| LP gain shift of a 100 kHz tone under an 800 mVpp 3 MHz blocker | -0.5 to 0.5 dB | -5.61 dB (ss_cold) | open |
+| LP gain shift of a 100 kHz tone under an 800 mVpp 3 MHz blocker | -0.5 to 0.5 dB | -5.70 dB (ss_cold) | open |
 | THD of that blocker at HP | -40 dB | -15.2 dB (ss_cold) | open |
 | dynamic range, tt | 60 dB | 64.2 dB | met, extracted core |
 | LP noise, 1 kHz to 20 MHz, tt / ss_hot | printed | 218 / 220 uV | printed |
 | VCM shift per uA drawn, tt | printed | 38.2 mV/uA (10 mV at 0.262 uA) | printed |
 | f0 drift of a fixed code, -40 to 85 C, tt | printed | -0.349 %/K | printed |
-| HP gain at 10 MHz into 2 pF | -3 to 1 dB | -2.36 dB (ss_hot) | met, extracted core |
-| HP gain at 10 MHz, 85 C and 1.89 V | -3 to 1 dB | -2.29 dB (ss_hot) | met, extracted core |
-| HP phase at 10 MHz | -135 to 45 deg | -83.1 deg (ss_hot) | met, extracted core |
-| model f0 against transistors, three codes | 2 % | 1.17 % (ff_cold) | met, model against extracted core |
+| HP gain at 10 MHz into 2 pF | -3 to 1 dB | -2.33 dB (ss_hot) | met, extracted core |
+| HP gain at 10 MHz, 85 C and 1.89 V | -3 to 1 dB | -2.26 dB (ss_hot) | met, extracted core |
+| HP phase at 10 MHz | -135 to 45 deg | -78.8 deg (ss_hot) | met, extracted core |
+| model f0 against transistors, three codes | 2 % | 1.13 % (ff_cold) | met, model against extracted core |
 | trim logic bench failures | 0 | 0 | met, RTL and Yosys netlist |
 | setup / hold slack, slow and fast, 5 % derate | 0 ns | 12.6 / 0.18 ns | met, routed trim logic |
 | routing and design-rule violations | 0 | 0 | met, routed trim logic |
@@ -134,17 +135,17 @@ for every row of the filter. The full table is in doc/performance.rst and the da
 | planted faults (feedback sign, buffer tail width, trim compare, layout gate) | caught | 4 of 4 | met |
 
 Several rows are met with little margin: f0 with the input common mode 10 mV above VCM at
-ss_cold (1.0298 MHz against 1.03 MHz, the kept code 1.36 % high plus 1.60 % of common-mode shift),
+ss_cold (1.0287 MHz against 1.03 MHz, the kept code 1.28 % high plus 1.57 % of common-mode shift),
 the worst CMRR of the 40 samples (46.8 dB against 45 dB), the model's f0 at code 48 at ff_cold,
 whose fit of the transistor response is close to refusing the lags near 2 MHz (note on the
-model bench's fit at code 48), and the HP gain at 10 MHz at the hot crossing
-with high passives (see doc/crossings.rst). The offset and CMRR are judged on one fixed set of 40
+model bench's fit at code 48), the X margin at code 0 with low passives at 85 C (56.7 degrees at
+ff_cold, 85 C, 1.89 V, and 56.5 degrees at the slow crossing), and the HP gain at 10 MHz at the
+hot crossing with high passives (see doc/crossings.rst). The offset and CMRR are judged on one fixed set of 40
 samples, and the extraction order of coquad_int1 assigns the draws to its devices, so their
 figures move whenever the layout changes. The measured offset shares (3.23 mV sigma, about 3.27 mV
 with the final R2) leave mean plus three sigma near 10 mV for any draw. The measured offset shares
 are in doc/offset.rst, the crossings of the operating range in doc/crossings.rst and the error
-budget of f0 and Q in doc/error_budget.rst (its model terms come from cells before the Z chains
-grew and before R2 was shortened).
+budget of f0 and Q in doc/error_budget.rst.
 
 signoff/coquad_int1.toml ends in `SIGNOFF PASS`. signoff/coquad.toml ends in `SIGNOFF OPEN`, so the
 filter is not signed off: the rows for the blocker and for 50 mV of input common mode are not met
@@ -152,9 +153,8 @@ and stand on the pending list with their figures, as do the offset shares, the c
 the X margin at a fast-nmos, slow-pmos corner that the configuration does not list. The three
 class-AB attempts, the three attempts at the input pairs' linear range and the offset attempts are
 in the notes under doc/failures. The `.ci/run` on a clean clone with an empty HOME that the tables
-name took 22 min 15 s of wall time on 8 cores, while `make crossings` ran beside it. A second one on
-the final commit, after the model lost a parameter that nothing read, took 16 min 8 s with the same
-figures.
+name took 49 min 23 s of wall time on 8 cores, while `make crossings` ran beside it. A run alone was
+not timed.
 
 ## Use
 
