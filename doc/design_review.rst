@@ -284,7 +284,7 @@ The cases below came out, each now held by a row of the filter's configuration.
        (3 K). The tuning mode that removes the drift is the next work.
      - drift
    * - 35
-     - At code 0 the X1 margin is 53.0 degrees with slow transistors, low passives, 85 C and
+     - At code 0 the X1 margin was 53.0 degrees with slow transistors, low passives, 85 C and
        1.89 V. The stability bench ran code 32 only.
      - minor
      - HP and BP buffer pairs 80/1 um, which load X1 less, with 1.25 times the tail current.

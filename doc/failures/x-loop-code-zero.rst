@@ -4,12 +4,12 @@ X loop at code 0: the HP buffer's load with low passives
 Failure
 -------
 With slow transistors, 85 C and low passives the X loop of coquad_int1 had 53.0 degrees of phase
-margin at code 0 and 1.89 V (crossing at 17.7 MHz), 53.3 degrees at 1.71 V, 53.5 degrees at code 1
-and 54.2 degrees at code 2, against 55 degrees at slow, hot. Fast transistors at 85 C and 1.89 V
-with low passives gave 53.1 degrees at code 0. At code 32, the only code that the stability bench
-ran, the same cases gave 61.1 and 62.3 degrees (extracted coquad_int1, the X loops opened at XSP
-and XSN as in the stability bench; signoff sim with a private configuration that adds slow
-transistors with low passives, 2026-12-25).
+margin at code 0 and 1.89 V (crossing at 17.7 MHz), against 55 degrees at slow, hot. Fast
+transistors at 85 C and 1.89 V with low passives gave 53.1 degrees at code 0. At code 32, the only
+code that the stability bench ran, the slow case gave 61.1 degrees (extracted coquad_int1, the X
+loops opened at XSP and XSN as in the stability bench; signoff sim with a private configuration
+that adds slow transistors with low passives, 2026-12-25). The same case at 1.71 V and at codes 1
+and 2 was also reported under 55 degrees, and those runs were not repeated here.
 
 Cause
 -----
